@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+"""Calibration figures: swing, code, cycles, power and frequency after the search."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+NAMES = ["v(vdd)", "v(clk)", "v(en)", "v(lo_p)", "v(lo_n)", "v(done)", "v(fail)",
+         "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)",
+         "v(xlo.xana.hold)", "v(xlo.xana.rep)", "v(xlo.cmp_en)", "v(xlo.det_rst)", "i(vsup)", "tail"]
+END_WINDOW = 20e-9
+OSCILLATING_MV = 10
+
+
+def logic_level(signal, vdd):
+    level = float(signal[-1])
+    if abs(level - vdd / 2) < 0.3 * vdd:
+        raise measure.MeasureError(f"a logic output ends at {level:.2f} V, neither low nor high")
+    return int(level > vdd / 2)
+
+
+def first_fire_unsettled_pct(time, hold, cmp_en, det_rst, start, vdd):
+    """Share of the first trial's acquisition step still missing when the comparator first fires.
+
+    The step runs from the end of the detector reset to the end of the trial, just before
+    the next reset.
+    """
+    fire = measure.first_crossing(time, cmp_en, vdd / 2, after=start)
+    released = crossings_before(time, det_rst, vdd / 2, fire)
+    end = measure.first_crossing(time, det_rst, vdd / 2, after=fire) - 0.1e-9
+    at = lambda moment: float(np.interp(moment, time, hold))
+    step = at(end) - at(released)
+    if step <= 0:
+        raise measure.MeasureError("hold did not rise during the first trial")
+    return 100.0 * (at(end) - at(fire)) / step
+
+
+def crossings_before(time, signal, level, moment):
+    falls = measure.crossings(time, signal, level, rising=False)
+    falls = falls[falls < moment]
+    if len(falls) == 0:
+        raise measure.MeasureError("no detector reset before the first firing")
+    return float(falls[-1])
+
+
+def calib_figures(time, v):
+    vdd = float(v["v(vdd)"][-1])
+    start = measure.first_crossing(time, v["v(en)"], vdd / 2)
+    done = logic_level(v["v(done)"], vdd)
+    stop = measure.first_crossing(time, v["v(done)"], vdd / 2, after=start) if done else time[-1]
+    window = (time[-1] - END_WINDOW, time[-1])
+    lo = v["v(lo_p)"] - v["v(lo_n)"]
+    code = sum(logic_level(v[f"v(code{bit})"], vdd) << bit for bit in range(5))
+    figures = {
+        "done": done,
+        "fail": logic_level(v["v(fail)"], vdd),
+        "code": code,
+        "cycles": measure.count_edges(time, v["v(clk)"], vdd / 2, start, stop),
+        "power_mw": 1e3 * measure.mean_power(time, v["i(vsup)"], vdd, *window),
+        "tail_ma": 1e3 * float(np.mean(measure.window(time, v["tail"], *window)[1])),
+    }
+    try:
+        figures["swing_mv"] = 1e3 * measure.amplitude(time, lo, *window)
+    except measure.MeasureError:
+        figures["swing_mv"] = 1e3 * float(np.max(np.abs(measure.window(time, lo, *window)[1])))
+    # below this the crossings are numerical noise, and there is no frequency to give
+    if figures["swing_mv"] >= OSCILLATING_MV:
+        figures["f_ghz"] = measure.frequency(time, lo, *window) / 1e9
+    # a failed search need not have moved the detector at all (no ibias, say)
+    if done and not figures["fail"]:
+        figures["first_fire_unsettled_pct"] = first_fire_unsettled_pct(
+            time, v["v(xlo.xana.hold)"], v["v(xlo.cmp_en)"], v["v(xlo.det_rst)"], start, vdd)
+    return figures
+
+
+def main():
+    time, v = measure.read_wrdata(Path(os.environ.get("SIGNOFF_DIR", ".")) / "calib.txt", NAMES)
+    measure.print_figures(calib_figures(time, v))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        sys.exit(f"calib_post: {error}")
