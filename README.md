@@ -121,7 +121,7 @@ and 210 minutes of user CPU time with `-j 8`; 22 of its runs are calib runs.
 | band_bank | cells/band_bank.spice | seven graded MIM segments with NMOS switches biased at vdd/2 when off, and the fixed core-tank capacitance (accumulation varactors beside a MIM) |
 | peak_det | cells/peak_det.spice | two followers into one hold capacitor, a matched replica on vref |
 | strongarm | cells/strongarm.spice | StrongARM latch with a NAND output latch, fired only while cmp_en is high |
-| load_cs | cells/load_cs.spice | AC-coupled common-source pair, 205 fF and about 740 Ohm a side at 4 GHz |
+| load_cs | cells/load_cs.spice | AC-coupled common-source pair, estimated in the cell at 205 fF and about 740 Ohm a side at 4 GHz |
 | lo_analog | cells/lo_analog.spice | the analog blocks and the inductor model |
 | lo_cal | rtl/lo_cal.sv, cells/lo_cal.spice | the logic, and its d_cosim wrapper with pin drivers |
 | bfo_lo | cells/bfo_lo.spice | the macro: lo_analog and lo_cal |
@@ -132,14 +132,17 @@ Devices are sized from the gm/ID tables that sizing/gmid.py builds in build/gmid
 sweeps of nfet_01v8 and pfet_01v8 at the three corners.
 
 The inductor model couples the two halves of each winding (k = 0.5, assumed). With
-uncoupled halves the common-mode resonance at the taps fell near 8 GHz, and the second
-harmonic on lo_p and lo_n made the detector read the swing about a quarter low (see the
+uncoupled halves the common-mode resonance at the buffer tap fell near 6.5 GHz, close to
+2 f0, and the second harmonic on lo_p and lo_n made the detector read the swing about a
+quarter low, so the calib runs at typical of 2026-12-20 settled at 767 mV (see the
 note on the inductor's common mode in doc/notes). A real inductor whose halves couple less than this will
 calibrate to a larger swing.
 
 ## Bad inputs
 
-Each case is one calib run at typical, band 7 (`make bad-inputs`), run on 2026-12-20.
+Each case is one `signoff sim signoff/bfo_lo.toml calib --corner tt --samples 0` run of
+2026-12-20 at band 7 (band 0 for the last), with the `--at` values of the table; `make
+bad-inputs` repeats them.
 
 | Case | Run | Ends with |
 |---|---|---|

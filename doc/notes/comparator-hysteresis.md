@@ -8,4 +8,4 @@ amount that depends on the stored state, so the regeneration was unbalanced by t
 decision.
 
 **Fix:** op and on reach the NAND latch through two inverters each, which load both sides
-equally whatever the state. trip_error_mv is now under 0.4 mV at every corner.
+equally whatever the state. trip_error_mv is now under 0.4 mV at every corner in the signoff run of 2026-12-20.

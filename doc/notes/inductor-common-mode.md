@@ -1,6 +1,6 @@
 # Calibrated swing 30% high: the detector read the second harmonic
 
-**Seen:** the first whole-circuit runs at typical calibrated to 767 mV at both band ends, and
+**Seen:** the calib runs at typical, bands 0 and 7 (signoff sim, 2026-12-20) calibrated to 767 mV at both band ends, and
 band 0 ended at code 31 with fail high, although the detector bench put the trip point at
 600 mV. At the last trial of band 7, y1 rose only 288 mV above vdd while the differential peak
 was 385 mV a side, and the tap's common mode carried 186 mV peak to peak at twice the
@@ -13,6 +13,6 @@ see the single-ended peaks, which the second harmonic lowered by a quarter.
 
 **Fix:** the halves of each winding are coupled with k = 0.5, as in a symmetric centre-tapped
 spiral, with the differential inductances and k unchanged. The tap's common-mode inductance
-falls to 0.67 nH and its resonance to about 11 GHz. The same runs then calibrated to 586 and
+falls to 0.67 nH and its resonance to about 11 GHz. The same two runs, repeated, then calibrated to 586 and
 571 mV at bands 0 and 7, with fail low. The value 0.5 is assumed; an inductor with weaker
 coupling between its halves will calibrate high, which the README states.
