@@ -1,12 +1,15 @@
 SHELL := /bin/bash
 VENV := build/venv
 CONFIG := signoff/bfo_lo.toml
+SWEEPS := benches/sweeps.toml
 CORNER ?= tt
 BAND ?= 0
+JOBS ?= $(shell nproc)
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build rtl gmid run test pytest signoff bench bad-inputs clean
+.PHONY: all build rtl gmid layout extract run test pytest signoff bench bad-inputs \
+	khalf xco-width crossings times picture clean
 
 all: build
 
@@ -27,7 +30,24 @@ build/gmid/fast.csv: sizing/gmid.py $(VENV)/.done
 
 gmid: build/gmid/fast.csv
 
-build: $(VENV)/.done rtl gmid
+# LAYOUT
+# The core is drawn by the scripts in layout/ from the kit's device generators, then
+# extracted by the sign-off tool and its parallel fingers merged for simulation.
+LAYOUT_SOURCES := $(wildcard layout/*.py) cells/bfo_core.spice cells/bfo_pair.spice \
+	cells/tail_dac.spice cells/band_bank.spice
+
+build/layout/bfo_core.gds: $(LAYOUT_SOURCES) $(VENV)/.done
+	python3 layout/bfo_core.py
+
+layout: build/layout/bfo_core.gds
+
+build/extracted/bfo_core_merged.spice: build/layout/bfo_core.gds layout/merge_parallel.py
+	signoff extract layout/extract.toml bfo_core
+	python3 layout/merge_parallel.py build/extracted/bfo_core.spice $@
+
+extract: build/extracted/bfo_core_merged.spice
+
+build: $(VENV)/.done rtl gmid extract
 
 # WHOLE-CIRCUIT CALIBRATION AT ONE CORNER
 run: build
@@ -45,6 +65,37 @@ bad-inputs: build
 	signoff sim $(CONFIG) calib --corner tt --samples 0 --at band=7 --at ibias_dc=0 --at ibias_r=1e12 --out build/bad/no_ibias
 	signoff sim $(CONFIG) calib --corner tt --samples 0 --at band=0 --at kick=0 --out build/bad/no_kick
 
+# SWEEPS OUTSIDE CI
+# Their results are recorded in the README, failures too.
+KHALF := 0.15,0.175,0.2,0.225,0.25,0.275,0.3,0.325,0.35,0.5,0.7
+khalf: build
+	signoff sim $(CONFIG) calib --corner tt --samples 0 --at band=0,4,7 --at khalf=$(KHALF) \
+		-j $(JOBS) --out build/sweeps/khalf | tee build/sweeps/khalf.log
+
+xco-width: build
+	mkdir -p build/sweeps
+	signoff sim $(SWEEPS) xco_width --corner tt --samples 0 --at npair=1 --at wfinger=4,5,6,7,8 \
+		-j $(JOBS) --out build/sweeps/xco_width_1 | tee build/sweeps/xco_width_1.log
+	signoff sim $(SWEEPS) xco_width --corner tt --samples 0 --at npair=2,3,4,6,8 \
+		-j $(JOBS) --out build/sweeps/xco_width_n | tee build/sweeps/xco_width_n.log
+
+CROSSINGS := slow_cold,fast_hot_low,fast_rc_high_cold,fast_rc_high_hot,slow_rc_low_cold,slow_rc_low_hot
+crossings: build
+	mkdir -p build/sweeps
+	set -o pipefail; for bench in core detector startup tail; do \
+	  signoff sim $(SWEEPS) $$bench --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+	    --out build/sweeps/crossings_$$bench | tee build/sweeps/crossings_$$bench.log; \
+	done
+
+# BENCH TIMES
+# Each bench once, alone and on one core, at typical; prints its CPU and wall time.
+times: build
+	python3 benches/times.py signoff/bfo_lo.toml signoff/bfo_core.toml
+
+# LAYOUT PICTURE FOR THE DATASHEET
+picture: build/layout/bfo_core.gds
+	python3 layout/picture.py build/layout/bfo_core.gds doc/bfo_core_layout.png
+
 # TESTS AND SIGN-OFF
 pytest: build
 	python3 -m pytest -q tests
@@ -52,7 +103,7 @@ pytest: build
 signoff: build
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || status=1; \
+	  signoff run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
 
 test: pytest signoff

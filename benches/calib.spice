@@ -11,13 +11,13 @@ vvref vref_src 0 {vdd+vref_offset}
 rvref vref_src vref 1k
 
 * CLOCK AND CONTROL
-* en rises 0.1 ns after the clock edge at 40 ns; en_drop, when set inside the run,
-* takes it low again to abort the search
+* en rises 0.1 ns after the clock edge at 30 ns, which loads the band into the bank;
+* en_drop, when set inside the run, takes it low again to abort the search
 vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 2n 0 2.1n {vdd})
 rrst rst_src rst_n 1k
-ven en_src 0 pwl(0 0 40.1n 0 40.2n {vdd} {max(en_drop, 41n)} {vdd} {max(en_drop, 41n)+0.1n} 0)
+ven en_src 0 pwl(0 0 30.1n 0 30.2n {vdd} {max(en_drop, 31n)} {vdd} {max(en_drop, 31n)+0.1n} 0)
 ren en_src en 1k
 vb2 b2_src 0 {(floor(band/4)-2*floor(band/8))*vdd}
 vb1 b1_src 0 {(floor(band/2)-2*floor(band/4))*vdd}
@@ -47,13 +47,12 @@ vlim lim 0 pwl(0 0 {tlim} 0 {tlim+1n} 1)
 
 .control
 set num_threads=1
+option klu bypass=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(vdd) v(clk) v(en) v(lo_p) v(lo_n) v(done) v(fail) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(xlo.xana.hold) v(xlo.xana.rep) v(xlo.cmp_en) v(xlo.det_rst) v(xlo.osc_en) i(vsup) v(lim)
-+ @m.xlo.xana.xcore.xpair.xc1.msky130_fd_pr__nfet_01v8[id] @m.xlo.xana.xcore.xpair.xc2.msky130_fd_pr__nfet_01v8[id]
-+ @m.xlo.xana.xcore.xpair.xb1.msky130_fd_pr__nfet_01v8[id] @m.xlo.xana.xcore.xpair.xb2.msky130_fd_pr__nfet_01v8[id]
++ v(xlo.xana.hold) v(xlo.cmp_en) v(xlo.det_rst) i(vsup) v(lim)
 stop when v(done) > 0.9
 stop when v(lim) > 0.5
 tran 8p 1u 0 8p
@@ -65,7 +64,6 @@ if finished > 0.9
   stop when time > $&tend
   resume
 end
-let tail = @m.xlo.xana.xcore.xpair.xc1.msky130_fd_pr__nfet_01v8[id] + @m.xlo.xana.xcore.xpair.xc2.msky130_fd_pr__nfet_01v8[id] + @m.xlo.xana.xcore.xpair.xb1.msky130_fd_pr__nfet_01v8[id] + @m.xlo.xana.xcore.xpair.xb2.msky130_fd_pr__nfet_01v8[id]
-wrdata calib.txt v(vdd) v(clk) v(en) v(lo_p) v(lo_n) v(done) v(fail) v(code4) v(code3) v(code2) v(code1) v(code0) v(xlo.xana.hold) v(xlo.xana.rep) v(xlo.cmp_en) v(xlo.det_rst) v(xlo.osc_en) i(vsup) tail
+wrdata calib.txt v(vdd) v(clk) v(en) v(lo_p) v(lo_n) v(done) v(fail) v(code4) v(code3) v(code2) v(code1) v(code0) v(xlo.xana.hold) v(xlo.cmp_en) v(xlo.det_rst) i(vsup)
 .endc
 .end

@@ -12,7 +12,7 @@ import measure  # noqa: E402
 
 NAMES = ["v(vdd)", "v(clk)", "v(en)", "v(lo_p)", "v(lo_n)", "v(done)", "v(fail)",
          "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)",
-         "v(xlo.xana.hold)", "v(xlo.xana.rep)", "v(xlo.cmp_en)", "v(xlo.det_rst)", "i(vsup)", "tail"]
+         "v(xlo.xana.hold)", "v(xlo.cmp_en)", "v(xlo.det_rst)", "i(vsup)"]
 END_WINDOW = 20e-9
 OSCILLATING_MV = 10
 
@@ -24,20 +24,33 @@ def logic_level(signal, vdd):
     return int(level > vdd / 2)
 
 
-def first_fire_unsettled_pct(time, hold, cmp_en, det_rst, start, vdd):
-    """Share of the first trial's acquisition step still missing when the comparator first fires.
+def first_fire_unsettled_pct(time, hold, clk, cmp_en, det_rst, start, vdd, spacing=5e-9):
+    """Share of the first trial's acquisition step still missing when the comparator decides.
 
-    The step runs from the end of the detector reset to the end of the trial, just before
-    the next reset.
+    The comparator decides on the first clk edge inside cmp_en, and its kickback moves hold
+    at once, so every reading is taken before that edge: hold averaged over the last
+    nanosecond before the edge and before the two instants one and two spacings earlier.
+    The settled level is the exponential through those three readings; the step runs from
+    the end of the detector reset to that level.
     """
-    fire = measure.first_crossing(time, cmp_en, vdd / 2, after=start)
-    released = crossings_before(time, det_rst, vdd / 2, fire)
-    end = measure.first_crossing(time, det_rst, vdd / 2, after=fire) - 0.1e-9
-    at = lambda moment: float(np.interp(moment, time, hold))
-    step = at(end) - at(released)
-    if step <= 0:
-        raise measure.MeasureError("hold did not rise during the first trial")
-    return 100.0 * (at(end) - at(fire)) / step
+    enable = measure.first_crossing(time, cmp_en, vdd / 2, after=start)
+    decide = measure.first_crossing(time, clk, vdd / 2, after=enable) - 0.1e-9
+    released = crossings_before(time, det_rst, vdd / 2, enable)
+    if decide - 2 * spacing - 1e-9 < released:
+        raise measure.MeasureError("the first firing comes too soon after the detector reset to judge it")
+
+    def mean_before(moment):
+        return float(np.mean(measure.window(time, hold, moment - 1e-9, moment)[1]))
+
+    early, middle, last = (mean_before(decide - k * spacing) for k in (2, 1, 0))
+    change, previous = last - middle, middle - early
+    ratio = change / previous if previous != 0 else 0.0
+    # a hold that no longer falls towards a level still owes at least its last change
+    remaining = change * ratio / (1 - ratio) if 0 <= ratio < 1 else abs(change)
+    step = last + remaining - float(np.interp(released, time, hold))
+    if abs(step) < 1e-6:
+        raise measure.MeasureError("hold did not move during the first trial")
+    return 100.0 * abs(remaining / step)
 
 
 def crossings_before(time, signal, level, moment):
@@ -62,7 +75,6 @@ def calib_figures(time, v):
         "code": code,
         "cycles": measure.count_edges(time, v["v(clk)"], vdd / 2, start, stop),
         "power_mw": 1e3 * measure.mean_power(time, v["i(vsup)"], vdd, *window),
-        "tail_ma": 1e3 * float(np.mean(measure.window(time, v["tail"], *window)[1])),
     }
     try:
         figures["swing_mv"] = 1e3 * measure.amplitude(time, lo, *window)
@@ -74,7 +86,7 @@ def calib_figures(time, v):
     # a failed search need not have moved the detector at all (no ibias, say)
     if done and not figures["fail"]:
         figures["first_fire_unsettled_pct"] = first_fire_unsettled_pct(
-            time, v["v(xlo.xana.hold)"], v["v(xlo.cmp_en)"], v["v(xlo.det_rst)"], start, vdd)
+            time, v["v(xlo.xana.hold)"], v["v(clk)"], v["v(xlo.cmp_en)"], v["v(xlo.det_rst)"], start, vdd)
     return figures
 
 

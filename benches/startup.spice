@@ -11,14 +11,15 @@ vvref vref_src 0 {vdd+0.24}
 rvref vref_src vref 1k
 
 * CLOCK AND CONTROL
-* Five clock edges settle the band synchroniser, then the clock stops low, so the
-* search never starts and the tail stays at the floor code. en rises 0.1 ns after
-* the last edge and reaches the tail through the asynchronous osc_en path.
+* Four clock edges load the band into the bank, and en rises 0.1 ns after the last of
+* them. It reaches the tail at once through the asynchronous osc_en path. One more edge
+* samples en, then the clock stops low, so the search never starts and the tail stays
+* at the floor code.
 vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n 5)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 2n 0 2.1n {vdd})
 rrst rst_src rst_n 1k
-ven en_src 0 pwl(0 0 40.1n 0 40.2n {vdd})
+ven en_src 0 pwl(0 0 30.1n 0 30.2n {vdd})
 ren en_src en 1k
 vb2 b2_src 0 {(floor(band/4)-2*floor(band/8))*vdd}
 vb1 b1_src 0 {(floor(band/2)-2*floor(band/4))*vdd}
@@ -40,11 +41,12 @@ cfail fail 0 20f
 
 .control
 set num_threads=1
+option klu bypass=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(vdd) v(en) v(xlo.xana.x1) v(xlo.xana.x2) v(lo_p) v(lo_n) v(xlo.osc_en)
-tran 6p 120n 0 6p
+tran 6p 110n 0 6p
 wrdata startup.txt v(vdd) v(en) v(xlo.xana.x1) v(xlo.xana.x2) v(lo_p) v(lo_n) v(xlo.osc_en)
 .endc
 .end

@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-SETTLED = (100e-9, 120e-9)
+SETTLED = (90e-9, 110e-9)
 OSCILLATING = 10e-3
 RING_FLOOR = 10e-6
 RING_WINDOW = 1e-9

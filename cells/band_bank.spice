@@ -1,5 +1,5 @@
 .subckt band_bank x1 x2 therm6 therm5 therm4 therm3 therm2 therm1 therm0 vdd vss
-+ s0=4.55 s1=4.64 s2=4.72 s3=4.85 s4=4.97 s5=5.14 s6=5.26 nvar=240 sfix=10.8
++ s0=4.55 s1=4.64 s2=4.72 s3=4.85 s4=4.97 s5=5.14 s6=5.26 nvar=240 sfix=8.0
 
 * BIAS DIVIDER
 * 6 x 20 kOhm of high-resistance poly: vmid = vdd/2 biases the off switches and
@@ -17,8 +17,8 @@ xcmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * +13% at ff for 1 x 0.18 um units), so the core tank outside the segments stays within
 * a few percent. Narrow 1 um gates keep their Q near 30 at 4 GHz. The wells sit at
 * vdd/2, so gate to well stays under 1.98 V at the full-scale swing.
-xvar1 x1 vmid vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 vm={nvar}
-xvar2 x2 vmid vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 vm={nvar}
+xvar1 x1 vmid vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 m={nvar}
+xvar2 x2 vmid vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 m={nvar}
 * differential MIM: sfix x sfix um between x1 and x2 counts twice on each side
 xcfix x1 x2 sky130_fd_pr__cap_mim_m3_1 w={sfix} l={sfix}
 
@@ -32,10 +32,6 @@ xseg3 x1 x2 therm3 vmid vdd vss band_segment side={s3}
 xseg4 x1 x2 therm4 vmid vdd vss band_segment side={s4}
 xseg5 x1 x2 therm5 vmid vdd vss band_segment side={s5}
 xseg6 x1 x2 therm6 vmid vdd vss band_segment side={s6}
-
-* WIRE LOADS
-cwx1 x1 vss 10f
-cwx2 x2 vss 10f
 .ends band_bank
 
 * One switched segment: MIM, NMOS switch, MIM
@@ -44,8 +40,9 @@ cwx2 x2 vss 10f
 xc1 x1 a sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
 xc2 x2 b sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
 
-* switch: 0.2 um per fF of segment keeps its series Q above 40 at 4 GHz
-xsw a gate b vss sky130_fd_pr__nfet_01v8 w={0.4*side*side} l=0.15 ad={0.116*side*side} as={0.116*side*side} pd={0.8*side*side+0.58} ps={0.8*side*side+0.58}
+* switch: 0.2 um per fF of segment keeps its series Q above 40 at 4 GHz. It is drawn as
+* three fingers and written as m copies of one, as the layout extracts.
+xsw a gate b vss sky130_fd_pr__nfet_01v8 w={0.4*side*side/3} l=0.15 m=3 mult=3 ad={0.116*side*side/3} as={0.116*side*side/3} pd={0.8*side*side/3+0.58} ps={0.8*side*side/3+0.58}
 
 * Off, a and b sit at vmid, so the junctions stay reverse-biased and the oxide sees
 * about 1.6 V at the largest swing. On, they sit at ground.

@@ -4,13 +4,17 @@
 .include peak_det.spice
 .include strongarm.spice
 
-.subckt lo_analog lo_p lo_n ibias vref clk osc_en code4 code3 code2 code1 code0
-+ therm6 therm5 therm4 therm3 therm2 therm1 therm0 det_rst cmp_en cmp vdd vss
+* Coupling between the two halves of each winding, assumed for a symmetric spiral
+.param khalf=0.5
+
+.subckt lo_analog lo_p lo_n ibias vref clk osc_en done code4 code3 code2 code1 code0
++ therm6 therm5 therm4 therm3 therm2 therm1 therm0 det_rst cmp_en cmp tap vdd vss
 
 * TANK
-* y1 is the end of the buffer winding in phase with x1; lo_p = y1, lo_n = y2
-xind x1 x2 vdd lo_p lo_n vdd coupled_inductor
-xcore x1 x2 lo_p lo_n ibias osc_en code4 code3 code2 code1 code0
+* y1 is the end of the buffer winding in phase with x1; lo_p = y1, lo_n = y2. The centre
+* taps are a port of their own, so that a testbench can measure the tank current.
+xind x1 x2 tap lo_p lo_n tap coupled_inductor khalf={khalf}
+xcore x1 x2 lo_p lo_n ibias osc_en done code4 code3 code2 code1 code0
 + therm6 therm5 therm4 therm3 therm2 therm1 therm0 vdd vss bfo_core
 
 * LOAD AND DETECTOR

@@ -1,89 +1,103 @@
-.subckt tail_dac tail_c tail_b ibias osc_en code4 code3 code2 code1 code0 vdd vss
-+ wu=4.66 nfloor=21
+.subckt tail_dac tail_c tail_b ibias osc_en done code4 code3 code2 code1 code0 vdd vss
++ wu=4.66 nfloor=21 lfilt=2188
 
 * REFERENCE
-* ibias (20 uA) into a diode at gm/ID 8, L = 1 um: 7.2 uA/um, so 2.8 um. The diode's
-* gate is the gate line of every unit, so ibias is also the bias of the detector sinks.
+* ibias (20 uA) into a diode at gm/ID 8, L = 1 um: 7.2 uA/um, so 2.8 um. The diode is
+* also the bias of the detector sinks.
 xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
-* No decap on the gate line. Enable takes every unit out of triode at once, and the
-* released channel charge lifts the line by about 0.1 V; with only the units' own
-* 2 pF it settles with the diode's 6 kOhm in about 14 ns, well before the first trial.
+
+* GATE-LINE FILTER
+* 2 MOhm and 7.2 pF (14 us) take the noise of ibias, of the diode and of the resistor
+* itself to a few nV/rtHz at 1 MHz. The capacitor is charged from the diode all the
+* time and joins the unit gates only once done is high. During the search the gates
+* hang on the diode alone, so the enable kick settles in about 15 ns instead of being
+* held by the filter through every trial.
+xrf ibias filt vss sky130_fd_pr__res_high_po w=0.35 l={lfilt}
+xcf filt vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
+* The join switch is in series with the filter capacitor, so its channel noise reaches
+* the unit gates unfiltered: 24 um keeps it under the units' own noise. The switch that
+* leaves the diode has the same size, so their channel charges cancel on the gates.
+* Each is written as the six 4 um fingers it is drawn with.
+xsd vgate done_b ibias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsf vgate done filt vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpd done_b done vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnd done_b done vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * UNIT MIRRORS
-* One unit per side is wu at the reference density: 33 uA a side, 67 uA a code step.
-* The floor of 21 units (1.4 mA) starts the core with margin at band 0, slow, and stays
-* near 60% of the swing target at band 7, fast; full scale is 52 units (3.5 mA), about
-* 1.3 times the target at band 0, slow.
-* L = 1 um for matching and output resistance; each device is its own instance.
-xflc nflc ibias vss vss sky130_fd_pr__nfet_01v8 w={nfloor*wu} l=1 ad={nfloor*wu*0.29} as={nfloor*wu*0.29} pd={2*nfloor*wu+0.58} ps={2*nfloor*wu+0.58}
-xflb nflb ibias vss vss sky130_fd_pr__nfet_01v8 w={nfloor*wu} l=1 ad={nfloor*wu*0.29} as={nfloor*wu*0.29} pd={2*nfloor*wu+0.58} ps={2*nfloor*wu+0.58}
-x4c n4c ibias vss vss sky130_fd_pr__nfet_01v8 w={16*wu} l=1 ad={16*wu*0.29} as={16*wu*0.29} pd={2*16*wu+0.58} ps={2*16*wu+0.58}
-x4b n4b ibias vss vss sky130_fd_pr__nfet_01v8 w={16*wu} l=1 ad={16*wu*0.29} as={16*wu*0.29} pd={2*16*wu+0.58} ps={2*16*wu+0.58}
-x3c n3c ibias vss vss sky130_fd_pr__nfet_01v8 w={8*wu} l=1 ad={8*wu*0.29} as={8*wu*0.29} pd={2*8*wu+0.58} ps={2*8*wu+0.58}
-x3b n3b ibias vss vss sky130_fd_pr__nfet_01v8 w={8*wu} l=1 ad={8*wu*0.29} as={8*wu*0.29} pd={2*8*wu+0.58} ps={2*8*wu+0.58}
-x2c n2c ibias vss vss sky130_fd_pr__nfet_01v8 w={4*wu} l=1 ad={4*wu*0.29} as={4*wu*0.29} pd={2*4*wu+0.58} ps={2*4*wu+0.58}
-x2b n2b ibias vss vss sky130_fd_pr__nfet_01v8 w={4*wu} l=1 ad={4*wu*0.29} as={4*wu*0.29} pd={2*4*wu+0.58} ps={2*4*wu+0.58}
-x1c n1c ibias vss vss sky130_fd_pr__nfet_01v8 w={2*wu} l=1 ad={2*wu*0.29} as={2*wu*0.29} pd={2*2*wu+0.58} ps={2*2*wu+0.58}
-x1b n1b ibias vss vss sky130_fd_pr__nfet_01v8 w={2*wu} l=1 ad={2*wu*0.29} as={2*wu*0.29} pd={2*2*wu+0.58} ps={2*2*wu+0.58}
-x0c n0c ibias vss vss sky130_fd_pr__nfet_01v8 w={1*wu} l=1 ad={1*wu*0.29} as={1*wu*0.29} pd={2*1*wu+0.58} ps={2*1*wu+0.58}
-x0b n0b ibias vss vss sky130_fd_pr__nfet_01v8 w={1*wu} l=1 ad={1*wu*0.29} as={1*wu*0.29} pd={2*1*wu+0.58} ps={2*1*wu+0.58}
+* One unit per side is one finger of wu at the reference density: 33 uA a side, 67 uA a
+* code step. The floor of 21 units (1.4 mA) starts the core with margin at band 0, slow,
+* and stays near 60% of the swing target at band 7, fast; full scale is 52 units
+* (3.5 mA), about 1.3 times the target at band 0, slow. L = 1 um for matching and output
+* resistance. Each group is drawn as that many fingers in parallel, so mult gives the
+* group the mismatch of its whole area.
+xflc nflc vgate vss vss sky130_fd_pr__nfet_01v8 w={wu} l=1 m={nfloor} mult={nfloor} ad={wu*0.29} as={wu*0.29} pd={2*wu+0.58} ps={2*wu+0.58}
+xflb nflb vgate vss vss sky130_fd_pr__nfet_01v8 w={wu} l=1 m={nfloor} mult={nfloor} ad={wu*0.29} as={wu*0.29} pd={2*wu+0.58} ps={2*wu+0.58}
+x4c n4c vgate vss vss sky130_fd_pr__nfet_01v8 w={wu} l=1 m=16 mult=16 ad={wu*0.29} as={wu*0.29} pd={2*wu+0.58} ps={2*wu+0.58}
+x4b n4b vgate vss vss sky130_fd_pr__nfet_01v8 w={wu} l=1 m=16 mult=16 ad={wu*0.29} as={wu*0.29} pd={2*wu+0.58} ps={2*wu+0.58}
+x3c n3c vgate vss vss sky130_fd_pr__nfet_01v8 w={wu} l=1 m=8 mult=8 ad={wu*0.29} as={wu*0.29} pd={2*wu+0.58} ps={2*wu+0.58}
+x3b n3b vgate vss vss sky130_fd_pr__nfet_01v8 w={wu} l=1 m=8 mult=8 ad={wu*0.29} as={wu*0.29} pd={2*wu+0.58} ps={2*wu+0.58}
+x2c n2c vgate vss vss sky130_fd_pr__nfet_01v8 w={wu} l=1 m=4 mult=4 ad={wu*0.29} as={wu*0.29} pd={2*wu+0.58} ps={2*wu+0.58}
+x2b n2b vgate vss vss sky130_fd_pr__nfet_01v8 w={wu} l=1 m=4 mult=4 ad={wu*0.29} as={wu*0.29} pd={2*wu+0.58} ps={2*wu+0.58}
+x1c n1c vgate vss vss sky130_fd_pr__nfet_01v8 w={wu} l=1 m=2 mult=2 ad={wu*0.29} as={wu*0.29} pd={2*wu+0.58} ps={2*wu+0.58}
+x1b n1b vgate vss vss sky130_fd_pr__nfet_01v8 w={wu} l=1 m=2 mult=2 ad={wu*0.29} as={wu*0.29} pd={2*wu+0.58} ps={2*wu+0.58}
+x0c n0c vgate vss vss sky130_fd_pr__nfet_01v8 w={wu} l=1 ad={wu*0.29} as={wu*0.29} pd={2*wu+0.58} ps={2*wu+0.58}
+x0b n0b vgate vss vss sky130_fd_pr__nfet_01v8 w={wu} l=1 ad={wu*0.29} as={wu*0.29} pd={2*wu+0.58} ps={2*wu+0.58}
 
 * OUTPUT SWITCHES
-* Each code bit steers its units either into the tail or into vdd, so the unit drains
-* and the gate line stay put while the search changes the code. Only enable moves them.
-* Switches are 0.6 um per unit: about 40 mV at Vgs 1 V, slow.
-xsflc tail_c gfl nflc vss sky130_fd_pr__nfet_01v8 w={nfloor*0.6} l=0.15 ad={nfloor*0.6*0.29} as={nfloor*0.6*0.29} pd={2*nfloor*0.6+0.58} ps={2*nfloor*0.6+0.58}
-xsflb tail_b gfl nflb vss sky130_fd_pr__nfet_01v8 w={nfloor*0.6} l=0.15 ad={nfloor*0.6*0.29} as={nfloor*0.6*0.29} pd={2*nfloor*0.6+0.58} ps={2*nfloor*0.6+0.58}
-xs4c tail_c g4 n4c vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.15 ad=2.78 as=2.78 pd=19.8 ps=19.8
-xd4c vdd d4 n4c vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.15 ad=2.78 as=2.78 pd=19.8 ps=19.8
-xs4b tail_b g4 n4b vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.15 ad=2.78 as=2.78 pd=19.8 ps=19.8
-xd4b vdd d4 n4b vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.15 ad=2.78 as=2.78 pd=19.8 ps=19.8
+* Each code bit steers its units either into the tail or into the dump node, so the unit
+* drains and the gate line stay put while the search changes the code. Only enable moves
+* them: with osc_en low the floor, every tail switch and the dump switch are open.
+* Switches are 0.6 um per unit: about 40 mV at Vgs 1 V, slow. The floor and bit 4
+* switches are written as the fingers they are drawn with (four and two).
+xsflc tail_c en_on nflc vss sky130_fd_pr__nfet_01v8 w={nfloor*0.15} l=0.15 m=4 mult=4 ad={nfloor*0.15*0.29} as={nfloor*0.15*0.29} pd={2*nfloor*0.15+0.58} ps={2*nfloor*0.15+0.58}
+xsflb tail_b en_on nflb vss sky130_fd_pr__nfet_01v8 w={nfloor*0.15} l=0.15 m=4 mult=4 ad={nfloor*0.15*0.29} as={nfloor*0.15*0.29} pd={2*nfloor*0.15+0.58} ps={2*nfloor*0.15+0.58}
+xs4c tail_c g4 n4c vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 m=2 mult=2 ad=1.39 as=1.39 pd=10.2 ps=10.2
+xd4c dump d4 n4c vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 m=2 mult=2 ad=1.39 as=1.39 pd=10.2 ps=10.2
+xs4b tail_b g4 n4b vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 m=2 mult=2 ad=1.39 as=1.39 pd=10.2 ps=10.2
+xd4b dump d4 n4b vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 m=2 mult=2 ad=1.39 as=1.39 pd=10.2 ps=10.2
 xs3c tail_c g3 n3c vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.39 as=1.39 pd=10.2 ps=10.2
-xd3c vdd d3 n3c vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.39 as=1.39 pd=10.2 ps=10.2
+xd3c dump d3 n3c vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.39 as=1.39 pd=10.2 ps=10.2
 xs3b tail_b g3 n3b vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.39 as=1.39 pd=10.2 ps=10.2
-xd3b vdd d3 n3b vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.39 as=1.39 pd=10.2 ps=10.2
+xd3b dump d3 n3b vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.39 as=1.39 pd=10.2 ps=10.2
 xs2c tail_c g2 n2c vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xd2c vdd d2 n2c vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xd2c dump d2 n2c vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xs2b tail_b g2 n2b vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xd2b vdd d2 n2b vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xd2b dump d2 n2b vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xs1c tail_c g1 n1c vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xd1c vdd d1 n1c vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xd1c dump d1 n1c vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xs1b tail_b g1 n1b vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xd1b vdd d1 n1b vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xd1b dump d1 n1b vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xs0c tail_c g0 n0c vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xd0c vdd d0 n0c vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xd0c dump d0 n0c vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xs0b tail_b g0 n0b vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xd0b vdd d0 n0b vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xd0b dump d0 n0b vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* DUMP SWITCH
+* carries up to 31 units (2 mA) to vdd with under 30 mV at slow
+* written as the five 4 um fingers it is drawn with
+xdump dump en_off vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * SWITCH DRIVERS
-* osc_en gates every switch here, so en low turns the whole DAC off without a clock.
-xdfl osc_en osc_en gfl dfl vdd vss tail_dac_steer
-xd4 code4 osc_en g4 d4 vdd vss tail_dac_steer
-xd3 code3 osc_en g3 d3 vdd vss tail_dac_steer
-xd2 code2 osc_en g2 d2 vdd vss tail_dac_steer
-xd1 code1 osc_en g1 d1 vdd vss tail_dac_steer
-xd0 code0 osc_en g0 d0 vdd vss tail_dac_steer
-
-* WIRE LOADS
-cwc tail_c vss 40f
-cwb tail_b vss 40f
-cwv ibias vss 30f
+* A bit's tail switches take code and osc_en, its dump switches the inverted code alone:
+* the dump switch already opens with osc_en.
+xpe en_off osc_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xne en_off osc_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpo en_on en_off vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xno en_on en_off vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb4 code4 en_off g4 d4 vdd vss tail_dac_steer
+xb3 code3 en_off g3 d3 vdd vss tail_dac_steer
+xb2 code2 en_off g2 d2 vdd vss tail_dac_steer
+xb1 code1 en_off g1 d1 vdd vss tail_dac_steer
+xb0 code0 en_off g0 d0 vdd vss tail_dac_steer
 .ends tail_dac
 
-* Steering driver: on = a and en, off = not a and en
-.subckt tail_dac_steer a en on off vdd vss
-xpi ab a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xni ab a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xp1a onb a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp1b onb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn1a onb a s1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn1b s1 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpo1 on onb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xno1 on onb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xp2a offb ab vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2b offb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn2a offb ab s2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn2b s2 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpo2 off offb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xno2 off offb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* Steering driver: on = a and not en_off, off = not a
+.subckt tail_dac_steer a en_off on off vdd vss
+xpi off a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xni off a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* NOR of off and en_off; two series pfets at twice the width
+xpa mid off vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb on en_off mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xna on off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xnb on en_off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 .ends tail_dac_steer

@@ -9,7 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
 import band_post  # noqa: E402
 import calib_post  # noqa: E402
+import core_post  # noqa: E402
 import startup_post  # noqa: E402
+import tail_post  # noqa: E402
 import xco_post  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -223,6 +225,106 @@ def test_calib_logic_level_refuses_a_middle_level():
         calib_post.logic_level(np.array([0.0, 0.9]), 1.8)
     assert calib_post.logic_level(np.array([0.0, 1.75]), 1.8) == 1
     assert calib_post.logic_level(np.array([1.8, 0.05]), 1.8) == 0
+
+
+def first_trial(tau=5e-9, kick=0.02):
+    """A first trial: det_rst 20 to 30 ns, cmp_en 45 to 55 ns, clk edges every 10 ns at 0.05.
+
+    hold recovers from 0.1 V towards 0.3 V with the time constant tau after the reset,
+    and the comparator's kickback lifts it by kick from the deciding edge at 50.05 ns on.
+    """
+    time = np.arange(0, 80e-9, 0.05e-9)
+    clk = np.where((time % 10e-9) < 5e-9, 1.8, 0.0)
+    det_rst = np.where((time >= 20e-9) & (time < 30e-9), 1.8, 0.0)
+    cmp_en = np.where((time >= 45e-9) & (time < 55e-9), 1.8, 0.0)
+    hold = np.where(time < 30e-9, 0.1, 0.3 - 0.2 * np.exp(-(time - 30e-9) / tau))
+    hold = hold + np.where(time > 50.05e-9, kick, 0.0)
+    return time, hold, clk, cmp_en, det_rst
+
+
+def missing_at_decision(tau):
+    """Missing share half a nanosecond before the deciding edge, where the last reading's mean lies."""
+    return 100.0 * np.exp(-(50.05e-9 - 0.6e-9 - 30e-9) / tau)
+
+
+def test_first_fire_unsettled_of_a_known_recovery():
+    for tau in (4e-9, 8e-9):
+        time, hold, clk, cmp_en, det_rst = first_trial(tau)
+        share = calib_post.first_fire_unsettled_pct(time, hold, clk, cmp_en, det_rst, 0.0, 1.8)
+        assert share == pytest.approx(missing_at_decision(tau), rel=0.05)
+    assert missing_at_decision(8e-9) > 2 * missing_at_decision(4e-9)
+
+
+def test_first_fire_ignores_the_kickback_after_the_decision():
+    time, hold, clk, cmp_en, det_rst = first_trial(8e-9, kick=0.0)
+    quiet = calib_post.first_fire_unsettled_pct(time, hold, clk, cmp_en, det_rst, 0.0, 1.8)
+    time, hold, clk, cmp_en, det_rst = first_trial(8e-9, kick=0.05)
+    kicked = calib_post.first_fire_unsettled_pct(time, hold, clk, cmp_en, det_rst, 0.0, 1.8)
+    assert kicked == pytest.approx(quiet, rel=1e-6)
+
+
+def test_first_fire_of_a_falling_hold_is_a_magnitude():
+    time, hold, clk, cmp_en, det_rst = first_trial(8e-9, kick=0.0)
+    share = calib_post.first_fire_unsettled_pct(time, 0.4 - hold, clk, cmp_en, det_rst, 0.0, 1.8)
+    assert share == pytest.approx(missing_at_decision(8e-9), rel=0.1)
+
+
+def test_first_fire_without_reset_fails():
+    time, hold, clk, cmp_en, det_rst = first_trial()
+    with pytest.raises(measure.MeasureError):
+        calib_post.first_fire_unsettled_pct(time, hold, clk, cmp_en, np.zeros_like(time), 0.0, 1.8)
+
+
+def write_spectrum(path, frequencies, densities):
+    with open(path, "w") as handle:
+        handle.write(" frequency onoise_spectrum\n")
+        for frequency, density in zip(frequencies, densities):
+            handle.write(f" {frequency:.7e} {density:.7e}\n")
+
+
+def test_spot_noise_interpolates_on_log_scales(tmp_path):
+    # a 1/f density of 1 nA at 10 kHz is 0.1 nA at 1 MHz
+    frequencies = np.logspace(4, 8, 9)
+    write_spectrum(tmp_path / "noise.txt", frequencies, 1e-9 * np.sqrt(1e4 / frequencies))
+    assert tail_post.spot_noise(tmp_path / "noise.txt") == pytest.approx(1e-10, rel=1e-3)
+
+
+def test_spot_noise_outside_the_sweep_fails(tmp_path):
+    write_spectrum(tmp_path / "noise.txt", [1e7, 1e8], [1e-10, 1e-10])
+    with pytest.raises(measure.MeasureError):
+        tail_post.spot_noise(tmp_path / "noise.txt")
+
+
+def test_fm_term_of_a_known_case():
+    # 23 MHz/mA and 0.21 nA/rtHz: 10 log10(2.3e10^2 x 4.41e-20 / 2e12) = -109.3 dBc/Hz
+    assert tail_post.fm_dbc(2.3e10, 0.21e-9) == pytest.approx(-109.33, abs=0.01)
+    assert tail_post.fm_dbc(4.6e10, 0.21e-9) == pytest.approx(-109.33 + 6.02, abs=0.01)
+
+
+def test_calibrated_segment_on_either_side():
+    assert tail_post.calibrated_segment([0.3, 0.5, 0.8], 0.4) == (0, pytest.approx(8.0))
+    assert tail_post.calibrated_segment([0.3, 0.5, 0.8], 0.65) == (1, pytest.approx(23.5))
+    # a target above full scale keeps the upper segment
+    assert tail_post.calibrated_segment([0.3, 0.4, 0.5], 0.6)[0] == 1
+    with pytest.raises(measure.MeasureError):
+        tail_post.calibrated_segment([0.5, 0.4, 0.8], 0.6)
+
+
+def test_pushing_of_a_known_segment():
+    currents, frequencies = [1e-3, 2e-3, 4e-3], [4.00e9, 4.03e9, 4.05e9]
+    assert tail_post.pushing(currents, frequencies, 0) == pytest.approx(3e10)
+    assert tail_post.pushing(currents, frequencies, 1) == pytest.approx(1e10)
+    with pytest.raises(measure.MeasureError):
+        tail_post.pushing([2e-3, 1e-3, 4e-3], frequencies, 0)
+
+
+def test_core_margin_takes_the_worse_edge_and_code():
+    freq = {(0, 0): 3.85e9, (0, 31): 3.88e9, (7, 0): 4.16e9, (7, 31): 4.20e9}
+    assert core_post.band_margin_mhz(freq) == pytest.approx(20.0)
+    freq = {(0, 0): 3.80e9, (0, 31): 3.82e9, (7, 0): 4.12e9, (7, 31): 4.15e9}
+    assert core_post.band_margin_mhz(freq) == pytest.approx(20.0)
+    freq[(7, 0)] = 4.09e9
+    assert core_post.band_margin_mhz(freq) == pytest.approx(-10.0)
 
 
 def test_xco_advantage_sign():

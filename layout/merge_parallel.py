@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+"""Merge the parallel fingers of an extracted netlist into one instance each."""
+
+import argparse
+import re
+import sys
+from collections import OrderedDict
+from pathlib import Path
+
+# Magic writes every finger and every unit as its own instance; simulated so, the core
+# takes several times longer. Fingers of one device have the same nets, model, width
+# and length, and are exactly m copies of one finger with the mean junction areas.
+MOSFET = re.compile(r"^sky130_fd_pr__[np]fet_")
+MERGED = re.compile(r"^sky130_fd_pr__([np]fet_|cap_var|cap_mim_)")
+JUNCTIONS = ("ad", "as", "pd", "ps")
+
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def number(text):
+    """A SPICE number with its scale suffix: 1.82468k is 1824.68."""
+    match = NUMBER.match(text)
+    if not match:
+        raise NetlistError(f"not a number: {text!r}")
+    return float(match[1]) * SCALE.get((match[2] or "").lower(), 1.0)
+
+
+def logical_lines(text):
+    """Lines with '+' continuations joined, comments and blank lines kept as they are."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+"):
+            if not lines or lines[-1].startswith("*"):
+                raise NetlistError(f"continuation without a line to continue: {line!r}")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def parse_instance(line):
+    """Name, nets, model and parameters of an X line."""
+    tokens = line.split()
+    try:
+        model_index = next(k for k, token in enumerate(tokens) if token.startswith("sky130_fd_pr__"))
+    except StopIteration:
+        raise NetlistError(f"no kit model on {line!r}") from None
+    params = OrderedDict()
+    for token in tokens[model_index + 1:]:
+        if "=" not in token:
+            raise NetlistError(f"parameter without a value on {line!r}: {token}")
+        key, value = token.split("=", 1)
+        params[key.lower()] = value
+    return tokens[0], tokens[1:model_index], tokens[model_index], params
+
+
+def merge_key(nets, model, params):
+    """Group key and the instance's nets and parameters, a MOSFET's drain and source in order."""
+    nets, params = list(nets), OrderedDict(params)
+    if MOSFET.match(model) and nets[0] > nets[2]:
+        nets[0], nets[2] = nets[2], nets[0]
+        for a, b in (("ad", "as"), ("pd", "ps")):
+            if a in params or b in params:
+                params[a], params[b] = params.get(b, "0"), params.get(a, "0")
+    if "m" in params or "mult" in params:
+        raise NetlistError(f"{model} already carries a multiplier")
+    rest = tuple((key, value) for key, value in params.items() if key not in JUNCTIONS)
+    return (model, tuple(nets), rest), nets, params
+
+
+def merge(text):
+    """The netlist with parallel equal instances merged; everything else unchanged."""
+    lines = logical_lines(text)
+    if not any(line.lower().startswith(".subckt") for line in lines):
+        raise NetlistError("no .subckt in the netlist")
+    groups = OrderedDict()
+    out = []
+    for line in lines:
+        if line[:1].upper() == "X":
+            name, nets, model, params = parse_instance(line)
+            if MERGED.match(model):
+                key, nets, params = merge_key(nets, model, params)
+                if key not in groups:
+                    groups[key] = {"name": name, "nets": nets, "model": model, "params": [], "at": len(out)}
+                    out.append(None)
+                groups[key]["params"].append(params)
+                continue
+        out.append(line)
+    for group in groups.values():
+        out[group["at"]] = instance_line(group)
+    return "\n".join(out) + "\n"
+
+
+def instance_line(group):
+    count = len(group["params"])
+    first = group["params"][0]
+    fields = []
+    for key in first:
+        if key in JUNCTIONS:
+            mean = sum(number(params.get(key, "0")) for params in group["params"]) / count
+            fields.append(f"{key}={mean:.6g}")
+        else:
+            fields.append(f"{key}={first[key]}")
+    if count > 1:
+        fields.append(f"m={count}")
+        if MOSFET.match(group["model"]):
+            fields.append(f"mult={count}")
+    return " ".join([group["name"], *group["nets"], group["model"], *fields])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("source", type=Path)
+    parser.add_argument("target", type=Path)
+    arguments = parser.parse_args()
+    if not arguments.source.exists():
+        sys.exit(f"merge_parallel: {arguments.source} is missing")
+    try:
+        text = merge(arguments.source.read_text())
+    except NetlistError as error:
+        sys.exit(f"merge_parallel: {arguments.source}: {error}")
+    arguments.target.write_text(text)
+    before = sum(1 for line in logical_lines(arguments.source.read_text()) if line[:1].upper() == "X")
+    after = sum(1 for line in text.splitlines() if line[:1].upper() == "X")
+    print(f"merge_parallel: {before} instances into {after} in {arguments.target}")
+
+
+if __name__ == "__main__":
+    main()

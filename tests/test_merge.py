@@ -1,0 +1,73 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
+import merge_parallel  # noqa: E402
+
+CASE = Path(__file__).resolve().parent / "cases/extracted_fingers.spice"
+
+
+def instances(text):
+    return [line.split() for line in text.splitlines() if line[:1] == "X"]
+
+
+def params(tokens):
+    return dict(token.split("=") for token in tokens if "=" in token)
+
+
+def test_fingers_merge_with_mean_junctions():
+    merged = instances(merge_parallel.merge(CASE.read_text()))
+    nfets = [tokens for tokens in merged if tokens[5] == "sky130_fd_pr__nfet_01v8"]
+    three = [tokens for tokens in nfets if params(tokens)["w"] == "4"]
+    assert len(three) == 1
+    tokens = three[0]
+    assert tokens[1:5] == ["d", "g", "s", "b"]
+    values = params(tokens)
+    assert values["m"] == "3" and values["mult"] == "3"
+    # drain areas 0.6, 0.9, 0.6 once the source-first fingers are turned round
+    assert float(values["ad"]) == pytest.approx(0.7)
+    assert float(values["as"]) == pytest.approx(0.3)
+    assert float(values["ps"]) == pytest.approx(2.2)
+
+
+def test_unequal_widths_and_other_models_stay_apart():
+    merged = instances(merge_parallel.merge(CASE.read_text()))
+    narrow = [tokens for tokens in merged if params(tokens).get("w") == "2"]
+    assert len(narrow) == 1 and "m" not in params(narrow[0])
+    pfets = [tokens for tokens in merged if tokens[5] == "sky130_fd_pr__pfet_01v8"]
+    assert len(pfets) == 1 and "m" not in params(pfets[0])
+
+
+def test_varactors_take_m_only():
+    merged = instances(merge_parallel.merge(CASE.read_text()))
+    varactors = [tokens for tokens in merged if tokens[4] == "sky130_fd_pr__cap_var_lvt"]
+    assert len(varactors) == 1
+    assert params(varactors[0])["m"] == "2" and "mult" not in params(varactors[0])
+
+
+def test_resistors_and_capacitors_are_kept():
+    text = merge_parallel.merge(CASE.read_text())
+    assert sum(1 for tokens in instances(text) if "res_high_po" in tokens[4]) == 2
+    assert "Cw0 d g 1.5e-15" in text and "Cw1 s b 2e-15" in text
+    assert text.splitlines()[-1] == ".ends cell"
+
+
+def test_numbers_with_scale_suffixes():
+    assert merge_parallel.number("1.82468k") == pytest.approx(1824.68)
+    assert merge_parallel.number("2.5MEG") == pytest.approx(2.5e6)
+    assert merge_parallel.number("3m") == pytest.approx(3e-3)
+    assert merge_parallel.number("0.29") == pytest.approx(0.29)
+    assert merge_parallel.number("1e-3") == pytest.approx(1e-3)
+    with pytest.raises(merge_parallel.NetlistError):
+        merge_parallel.number("{wu*0.29}")
+
+
+def test_garbled_netlists_fail():
+    with pytest.raises(merge_parallel.NetlistError):
+        merge_parallel.merge("X0 d g s b nomodel w=1\n")
+    with pytest.raises(merge_parallel.NetlistError):
+        merge_parallel.merge(".subckt cell d g s b\nX0 d g s b sky130_fd_pr__nfet_01v8 w=1 l\n.ends cell\n")
+    with pytest.raises(merge_parallel.NetlistError):
+        merge_parallel.merge(".subckt cell d g s b\nX0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2\n.ends cell\n")
