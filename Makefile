@@ -43,7 +43,7 @@ layout: build/layout/bfo_core.gds
 
 build/extracted/bfo_core_merged.spice: build/layout/bfo_core.gds layout/merge_parallel.py
 	signoff extract layout/extract.toml bfo_core
-	python3 layout/merge_parallel.py build/extracted/bfo_core.spice $@
+	python3 layout/merge_parallel.py build/extracted/bfo_core.spice $@ --schematic cells/bfo_core.spice
 
 extract: build/extracted/bfo_core_merged.spice
 
@@ -94,7 +94,7 @@ times: build
 
 # LAYOUT PICTURE FOR THE DATASHEET
 picture: build/layout/bfo_core.gds
-	python3 layout/picture.py build/layout/bfo_core.gds doc/bfo_core_layout.png
+	$(PYTHON_EXE) layout/picture.py build/layout/bfo_core.gds doc/bfo_core_layout.png
 
 # TESTS AND SIGN-OFF
 pytest: build

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Merge the parallel fingers of an extracted netlist into one instance each."""
+"""Merge the parallel fingers of an extracted netlist into one instance each, and name its
+inner nets as the schematic's hierarchy does."""
 
 import argparse
 import re
@@ -97,6 +98,61 @@ def merge(text):
     return "\n".join(out) + "\n"
 
 
+def schematic_instances(path):
+    """Subcircuit instances of a schematic and the files it includes: {subckt: {instance: subckt}}."""
+    defined, current = {}, None
+    for line in logical_lines(read_with_includes(Path(path))):
+        tokens = line.split()
+        if not tokens:
+            continue
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            current = defined.setdefault(tokens[1], [])
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword.startswith("x"):
+            plain = [token for token in tokens[1:] if "=" not in token]
+            current.append((tokens[0], plain[-1]))
+    return {name: {inst: sub for inst, sub in items if sub in defined} for name, items in defined.items()}
+
+
+def read_with_includes(path):
+    lines = []
+    for line in path.read_text().splitlines():
+        tokens = line.split()
+        if tokens and tokens[0].lower() == ".include":
+            lines.append(read_with_includes(path.parent / tokens[1].strip("'\"")))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def hierarchical(net, subckt, instances):
+    """A flattened net name, x1_n, written with the schematic's dots, x1.n."""
+    for instance in sorted(instances.get(subckt, {}), key=len, reverse=True):
+        if net.startswith(instance + "_"):
+            rest = net[len(instance) + 1:]
+            return f"{instance}.{hierarchical(rest, instances[subckt][instance], instances)}"
+    return net
+
+
+def rename_nets(text, top, instances):
+    """Inner nets of the top subcircuit renamed so that benches probe them as in the schematic."""
+    out = []
+    for line in text.splitlines():
+        tokens = line.split()
+        if line[:1].upper() in ("X", "C", "R") and tokens:
+            renamed = [tokens[0]]
+            for token in tokens[1:]:
+                if "=" in token or token.startswith("sky130_fd_pr__"):
+                    renamed.append(token)
+                else:
+                    renamed.append(hierarchical(token, top, instances))
+            line = " ".join(renamed)
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
 def instance_line(group):
     count = len(group["params"])
     first = group["params"][0]
@@ -118,11 +174,16 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("source", type=Path)
     parser.add_argument("target", type=Path)
+    parser.add_argument("--schematic", type=Path, help="rename inner nets after this schematic's hierarchy")
     arguments = parser.parse_args()
-    if not arguments.source.exists():
-        sys.exit(f"merge_parallel: {arguments.source} is missing")
+    for path in (arguments.source, arguments.schematic):
+        if path is not None and not path.exists():
+            sys.exit(f"merge_parallel: {path} is missing")
     try:
         text = merge(arguments.source.read_text())
+        if arguments.schematic:
+            top = next(line.split()[1] for line in text.splitlines() if line.lower().startswith(".subckt"))
+            text = rename_nets(text, top, schematic_instances(arguments.schematic))
     except NetlistError as error:
         sys.exit(f"merge_parallel: {arguments.source}: {error}")
     arguments.target.write_text(text)

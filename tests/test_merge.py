@@ -7,6 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
 import merge_parallel  # noqa: E402
 
 CASE = Path(__file__).resolve().parent / "cases/extracted_fingers.spice"
+HIERARCHY = Path(__file__).resolve().parent / "cases/hierarchy.spice"
 
 
 def instances(text):
@@ -62,6 +63,28 @@ def test_numbers_with_scale_suffixes():
     assert merge_parallel.number("1e-3") == pytest.approx(1e-3)
     with pytest.raises(merge_parallel.NetlistError):
         merge_parallel.number("{wu*0.29}")
+
+
+def test_flattened_names_take_the_schematic_dots():
+    instances = merge_parallel.schematic_instances(HIERARCHY)
+    assert instances["top"] == {"xbank": "bank", "xpair": "pair"}
+    assert merge_parallel.hierarchical("xbank_xseg1_gate", "top", instances) == "xbank.xseg1.gate"
+    # the longer instance name wins over its prefix
+    assert merge_parallel.hierarchical("xbank_xseg10_a", "top", instances) == "xbank.xseg10.a"
+    assert merge_parallel.hierarchical("xbank_vmid", "top", instances) == "xbank.vmid"
+    # nets of the top cell, and names that no instance starts, stay as they are
+    assert merge_parallel.hierarchical("tail_c", "top", instances) == "tail_c"
+    assert merge_parallel.hierarchical("net_12_165", "top", instances) == "net_12_165"
+
+
+def test_renaming_keeps_ports_models_and_values():
+    instances = merge_parallel.schematic_instances(HIERARCHY)
+    text = ".subckt top x1 x2 vss\nX0 xbank_xseg1_a xbank_xseg1_gate xbank_xseg1_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+    text += "Cw0 xbank_vmid x1 1e-15\n.ends top\n"
+    renamed = merge_parallel.rename_nets(text, "top", instances)
+    assert ".subckt top x1 x2 vss" in renamed
+    assert "X0 xbank.xseg1.a xbank.xseg1.gate xbank.xseg1.b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15" in renamed
+    assert "Cw0 xbank.vmid x1 1e-15" in renamed
 
 
 def test_garbled_netlists_fail():
