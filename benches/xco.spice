@@ -84,8 +84,10 @@ option klu bypass=1
 save v(x1) v(x2) v(a) v(b)
 
 * RUNS
-* bfo7: as designed, band 7; xco: no bank; bfo3 and xco3: both with the bank at
-* band 3; open: band 7 with the windings uncoupled
+* bfo7: as designed, band 7; xco: no bank, the narrowest pair that starts; bfo3 and
+* xco3: both with the bank at band 3, the XCO with the width of the BFO's four
+* devices, as the narrow pair does not start on the bank; open: band 7 with the
+* windings uncoupled
 foreach run 0 1 2 3 4
   if $run = 0
     alterparam bfo = 1
@@ -107,6 +109,8 @@ foreach run 0 1 2 3 4
     alterparam bfo = 0
     alterparam xco = 1
     alterparam bank = 1
+    alterparam npair = 24
+    alterparam wfinger = 4
   end
   if $run = 4
     alterparam bfo = 1

@@ -5,7 +5,9 @@ The plan of bfo_lo was reviewed before any circuit was designed. The reviewers w
 cases through the plan by hand (headroom, range, start-up and stability at the worst corner with
 real loads, the logic's sequences, the run time of the longest bench) and reported only faults
 that they could show. The plan was fixed before design started. A second reading of the plan
-and the specification later added the cases listed as S1 onwards.
+and the specification later added the cases listed as S1 onwards. The first landing on
+transistors was then reviewed in the same way (D1 to D5), and so was the revised plan that
+answered it (P1 to P5).
 
 The table keeps each finding, how bad it was, what was done, and the test or run of this project
 that covers it. Rows named in the "Covered by" column are rows of ``signoff run
@@ -29,8 +31,9 @@ signoff/bfo_lo.toml`` unless stated otherwise.
        (cap_var_lvt, 1 x 0.18 um units, -12% at ss and +13% at ff) beside a differential
        MIM, so the tank outside the segments moves against the MIM. The segments were
        re-graded for about 58 MHz steps at typical.
-     - Rows band_low, band_high and band_step at all three corners, on the schematic until
-       the core is drawn. The crossing run outside CI is still to be done (pending).
+     - Rows band_low, band_high and band_step at all three corners on the extracted core,
+       and core_band_margin of the core's own configuration; the crossing runs (make
+       crossings) in the README.
    * - R2
      - The swing window does not close across the band and the fast corner: the floor lets
        code 0 pass at band 7, fast, and offsets refer through a follower gain of 0.8.
@@ -126,3 +129,80 @@ signoff/bfo_lo.toml`` unless stated otherwise.
        through the synchroniser, so the search starts again from its first trial.
      - tests/test_lo_cal.py (en low for 6 ns between two clk edges mid-search); the logic bench
        of the later work.
+   * - D1
+     - The calibrated swing rests on the assumed coupling between the halves of each winding
+       (khalf = 0.5): at band 7 the detector reads the single-ended peak, which carries the
+       buffer tap's common mode at 2 f0, and the swing row fails below khalf of about 0.18.
+     - Serious
+     - The calib bench was run over khalf from 0.15 to 0.35 in steps of 0.025 and at 0.5 and
+       0.7, at bands 0, 4 and 7 (make khalf). The README states the inductor's requirement
+       that these runs show.
+     - make khalf, outside CI; the README's table of every run, failures included.
+   * - D2
+     - Tail-current noise frequency-modulates the oscillator through its pushing, and .noise of
+       the core cannot see it: about -109 dBc/Hz at 1 MHz from the diode's thermal noise alone.
+     - Serious
+     - The unit gates join a 2 MOhm and 7.2 pF filter once done is high. The filter capacitor
+       is charged from the diode all the time, so the join moves the tail by about 1%, and
+       both switches are 24 um because the join switch's channel noise is not filtered.
+     - Tail bench at every corner: noise of tail_dac with one mirror device's noise on ibias,
+       the pushing around the calibrated code, their FM term held by the project row tail_fm
+       (at most -112 dBc/Hz), the step at the join and the swing three time constants later.
+   * - D3
+     - The cross-coupled comparison measured an inductance ratio (the BFO's bank hung on 8.26
+       nH) and could not fail.
+     - Serious
+     - The xco bench now sets the BFO as designed (band 7, code 16) against a cross-coupled
+       oscillator with no bank or fixed capacitance, its pair narrowed to one 6 um finger,
+       the least that starts (make xco-width). The band-3 reading and the core on L1 without
+       feedback are printed beside it.
+     - Row xco_advantage at typical on the schematic. It is missed (about -3%) and stands in
+       signoff/pending with its attempts.
+   * - D4
+     - CI took 46 minutes and failed on the xco bench's time-out.
+     - Serious
+     - KLU and device bypass in every transient bench, the logic's pin buffers dropped (the
+       bridges stand for its output cells), a tail DAC with 47 fewer devices, enable 10 ns
+       earlier in the calib and start-up runs, the xco bench split into five runs of one
+       oscillator each, and the extracted core's fingers merged for simulation.
+     - make times, and the clean-clone CI time recorded in the README.
+   * - D5
+     - The first trial was read as firing with 21.6% of its acquisition step missing.
+     - Minor
+     - The figure itself was wrong: it took its end point after the firing and so counted the
+       comparator's kickback step. Read before the deciding edge, the same waveform gives
+       1.3%, so the first-wait count stayed at 7 (doc/notes).
+     - Project row first_fire_settling (at most 5%) at both band ends and every corner.
+   * - P1
+     - A bank-less BFO could run in its upper mode and still score.
+     - Serious
+     - Only the cross-coupled oscillator is stripped; the BFO runs as designed, its mode held
+       by the mode rows.
+     - Rows xco_advantage, startup_mode and mode_full_scale.
+   * - P2
+     - A slow filter with a plain bypass freezes the enable kick into every trial.
+     - Serious
+     - The filter joins the unit gates only after done; during the search the gates hang on
+       the diode alone.
+     - Tail bench figures join_step_pct and swing_drift_mv; every calib run.
+   * - P3
+     - The work left could not fit 180 CPU-minutes.
+     - Serious
+     - As D4; the phase-noise estimate will have a bench of its own.
+     - make times and the clean-clone CI time in the README.
+   * - P4
+     - A drawn core would void every calib run, which probed device currents inside it.
+     - Serious
+     - No bench probes a device inside the core. The tank current is read at the centre
+       taps, which lo_analog brings out as a port. The merged extraction names inner nets as
+       the schematic does, and they are labelled in the top cell. The layout fault is aimed at
+       LVS.
+     - Every bench of signoff/bfo_lo.toml on the extracted core; the fault pair_tie_across_tail
+       of signoff/bfo_core.toml.
+   * - P5
+     - A core bench without the detector and the tank wiring would read the band 20 to 40 MHz
+       high.
+     - Serious
+     - The core bench instantiates lo_analog around the extracted core, with the load stage,
+       the detector followers and the tank wiring.
+     - Row core_band_margin of signoff/bfo_core.toml at every corner.
