@@ -44,12 +44,16 @@ def calibrated_segment(swings, target=TARGET):
     return segment, code
 
 
-def pushing(currents, frequencies, segment):
-    """Frequency change per ampere across one code segment."""
-    i0, i1 = currents[segment], currents[segment + 1]
-    if i1 <= i0:
+def pushing(currents, frequencies, code):
+    """Frequency change per ampere at a code: the slope of the parabola through the runs.
+
+    The tail current at the code is interpolated between the run codes.
+    """
+    if any(i1 <= i0 for i0, i1 in zip(currents[:-1], currents[1:])):
         raise measure.MeasureError("the tail current does not rise with the code")
-    return abs(frequencies[segment + 1] - frequencies[segment]) / (i1 - i0)
+    curve = np.polyfit(currents, frequencies, 2)
+    current = float(np.interp(code, CODES, currents))
+    return abs(2 * curve[0] * current + curve[1])
 
 
 def fm_dbc(push_hz_per_a, noise_a_per_rthz, offset=OFFSET):
@@ -91,7 +95,7 @@ def main():
     for band in BANDS:
         column = [runs[(band, code)] for code in CODES]
         segment, code = calibrated_segment([run["swing"] for run in column])
-        push = pushing([run["i"] for run in column], [run["f"] for run in column], segment)
+        push = pushing([run["i"] for run in column], [run["f"] for run in column], code)
         # the noise of the segment's upper code, which carries more units
         terms[band] = fm_dbc(push, noise[CODES[segment + 1]])
         figures[f"code_b{band}"] = code

@@ -15,11 +15,12 @@ xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=1 ad=0.812 as=0.812 pd=
 xrf ibias filt vss sky130_fd_pr__res_high_po w=0.35 l={lfilt}
 xcf filt vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 * The join switch is in series with the filter capacitor, so its channel noise reaches
-* the unit gates unfiltered: 24 um keeps it under the units' own noise. The switch that
-* leaves the diode has the same size, so their channel charges cancel on the gates.
-* Each is written as the six 4 um fingers it is drawn with.
-xsd vgate done_b ibias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsf vgate done filt vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the unit gates unfiltered. At slow a standard nfet with its source near 0.85 V and its
+* body at vss is barely on (2 kOhm for 24 um), so both switches are low-Vt and 48 um
+* (about 170 Ohm). The switch that leaves the diode has the same size, so their channel
+* charges cancel on the gates. Each is written as the twelve 4 um fingers it is drawn with.
+xsd vgate done_b ibias vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsf vgate done filt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpd done_b done vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnd done_b done vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 

@@ -682,7 +682,8 @@ def draw_filter(top, devices, vgate_x, y_ring, straps):
     cells = [kit.snap(x_ref + 2.2 + FILTER_PITCH * k) for k in range(count)]
     ibias, filt, done_pads = [centre(ref_d)[0]], [], []
     for xc in cells:
-        sd, sf = place("xsd", xc - 0.57, finger), place("xsf", xc + 0.57, finger)
+        sd = place("xsd", xc - 0.57, finger, kind="nfet_01v8_lvt")
+        sf = place("xsf", xc + 0.57, finger, kind="nfet_01v8_lvt")
         (sd_s, sd_d), (sf_d, sf_s) = sd.strips(), sf.strips()
         kit.rect(top, kit.MET1, sd_d[0], y_vgate - 0.16, sf_d[2], y_vgate + 0.16)
         via1(top, xc, y_vgate)

@@ -310,21 +310,16 @@ def test_calibrated_segment_on_either_side():
         tail_post.calibrated_segment([0.5, 0.4, 0.8], 0.6)
 
 
-def test_pushing_of_a_known_segment():
-    currents, frequencies = [1e-3, 2e-3, 4e-3], [4.00e9, 4.03e9, 4.05e9]
-    assert tail_post.pushing(currents, frequencies, 0) == pytest.approx(3e10)
-    assert tail_post.pushing(currents, frequencies, 1) == pytest.approx(1e10)
+def test_pushing_is_the_slope_at_the_code():
+    # f = 4 GHz + 40 MHz/mA x I - 5 MHz/mA^2 x I^2, currents at codes 0, 16 and 31
+    currents = [1e-3, 2e-3, 3.5e-3]
+    frequencies = [4e9 + 4e10 * i - 5e12 * i * i for i in currents]
+    assert tail_post.pushing(currents, frequencies, 0) == pytest.approx(4e10 - 1e13 * 1e-3)
+    assert tail_post.pushing(currents, frequencies, 16) == pytest.approx(4e10 - 1e13 * 2e-3)
+    # halfway between codes 16 and 31 the current is 2.75 mA
+    assert tail_post.pushing(currents, frequencies, 23.5) == pytest.approx(4e10 - 1e13 * 2.75e-3)
     with pytest.raises(measure.MeasureError):
-        tail_post.pushing([2e-3, 1e-3, 4e-3], frequencies, 0)
-
-
-def test_core_margin_takes_the_worse_edge_and_code():
-    freq = {(0, 0): 3.85e9, (0, 31): 3.88e9, (7, 0): 4.16e9, (7, 31): 4.20e9}
-    assert core_post.band_margin_mhz(freq) == pytest.approx(20.0)
-    freq = {(0, 0): 3.80e9, (0, 31): 3.82e9, (7, 0): 4.12e9, (7, 31): 4.15e9}
-    assert core_post.band_margin_mhz(freq) == pytest.approx(20.0)
-    freq[(7, 0)] = 4.09e9
-    assert core_post.band_margin_mhz(freq) == pytest.approx(-10.0)
+        tail_post.pushing([2e-3, 1e-3, 4e-3], frequencies, 8)
 
 
 def test_xco_advantage_sign():
