@@ -94,17 +94,22 @@ times: build
 
 # LAYOUT PICTURE FOR THE DATASHEET
 picture: build/layout/bfo_core.gds
-	$(PYTHON_EXE) layout/picture.py build/layout/bfo_core.gds doc/bfo_core_layout.png
+	$(PYTHON_EXE) layout/picture.py build/layout/bfo_core.gds doc/bfo_core_layout.png --width 320 --height 1200
 
 # TESTS AND SIGN-OFF
 pytest: build
 	python3 -m pytest -q tests
 
+# The configurations run side by side, each logging to build/NAME.signoff.log, which is
+# printed once all have ended.
 signoff: build
-	@status=0; for config in signoff/*.toml; do \
+	@status=0; pids=""; logs=""; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config -j $(JOBS) || status=1; \
-	done; exit $$status
+	  log=build/$$(basename $$config .toml).signoff.log; logs="$$logs $$log"; \
+	  signoff run $$config -j $(JOBS) > $$log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for log in $$logs; do echo "== $$log"; cat $$log; done; exit $$status
 
 test: pytest signoff
 

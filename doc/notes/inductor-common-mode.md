@@ -14,5 +14,6 @@ see the single-ended peaks, which the second harmonic lowered by a quarter.
 **Fix:** the halves of each winding are coupled with k = 0.5, as in a symmetric centre-tapped
 spiral, with the differential inductances and k unchanged. The tap's common-mode inductance
 falls to 0.67 nH and its resonance to about 11 GHz. The same two runs, repeated, then calibrated to 586 and
-571 mV at bands 0 and 7, with fail low. The value 0.5 is assumed; an inductor with weaker
-coupling between its halves will calibrate high, which the README states.
+571 mV at bands 0 and 7, with fail low. The value 0.5 is assumed. The calib runs over the coupling
+(make khalf) later showed the swing leaving its window below a coupling of 0.225, and the
+README states that as the inductor's requirement.
