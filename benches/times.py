@@ -24,7 +24,9 @@ def timed(config, bench):
                "--corner", "tt", "--samples", "0", "-j", "1", "--out", str(out), *ONE_RUN.get(bench, [])]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     match = re.search(r"^times ([\d.]+) ([\d.]+)$", result.stderr, re.M)
-    if result.returncode != 0 or not match:
+    # a missed row also ends the command with 1; a run without figures is a failure
+    figures = re.search(rf"^{bench} tt[^:]*: \w+=", result.stdout, re.M)
+    if result.returncode not in (0, 1) or not match or not figures:
         raise RuntimeError(f"{bench} did not run cleanly:\n{result.stdout[-1500:]}\n{result.stderr[-1500:]}")
     return float(match[1]), float(match[2])
 
