@@ -97,13 +97,21 @@ def draw():
             x = outer - side * STRAP / 2
         kit.label(top, net, "met5", x, height - 0.5)
 
+    # PAIR SUBSTRATE TIE
+    # The pair's rings reach the vss trunk on met3 from their left-hand strap, the
+    # mirror image of the labelled one.
+    metal, labelled = pair_ports["vss"]
+    strap = (-labelled[2], labelled[1], -labelled[0], labelled[3]) if labelled[0] > 0 else labelled
+    tie_y = strap[1] + 1.0
+
     # SUPPLY TRUNKS
-    # vss on the far left, vdd beside it, both met3 down to the buses under the DAC
+    # vss on the far left from the pair's tie, vdd beside it, both met3 down to the buses
+    # under the DAC
     vss_x = (left, left + TRUNK)
     vdd_x = (left + TRUNK + 1.0, left + 2 * TRUNK + 1.0)
     vss_bus = (0.5, 2.5)
     vdd_bus = (3.0, 5.0)
-    kit.rect(top, kit.MET3, vss_x[0], vss_bus[0], vss_x[1], pair_box[1] + 2.0)
+    kit.rect(top, kit.MET3, vss_x[0], vss_bus[0], vss_x[1], tie_y + 0.3)
     kit.rect(top, kit.MET3, vdd_x[0], vdd_bus[0], vdd_x[1], bank_box[1])
 
     # DAC PORTS
@@ -138,15 +146,10 @@ def draw():
         else:
             kit.label(top, name, "met2", left + 0.2, y)
 
-    # PAIR SUBSTRATE TIE
-    # The pair's rings reach the vss trunk on met3 from their left-hand strap, the
-    # mirror image of the labelled one.
-    metal, labelled = pair_ports["vss"]
-    strap = (-labelled[2], labelled[1], -labelled[0], labelled[3]) if labelled[0] > 0 else labelled
-    y = strap[1] + 1.0
-    kit.rect(top, kit.MET1, strap[0] - 0.05, y - 0.3, strap[2] + 0.05, y + 0.3)
-    kit.via_stack(top, "met1", "met3", strap[0] - 0.05, y - 0.3, strap[2] + 0.05, y + 0.3)
-    kit.rect(top, kit.MET3, vss_x[0], y - 0.3, strap[2] + 0.05, y + 0.3)
+    # TIE TO THE TRUNK
+    kit.rect(top, kit.MET1, strap[0] - 0.05, tie_y - 0.3, strap[2] + 0.05, tie_y + 0.3)
+    kit.via_stack(top, "met1", "met3", strap[0] - 0.05, tie_y - 0.3, strap[2] + 0.05, tie_y + 0.3)
+    kit.rect(top, kit.MET3, vss_x[0], tie_y - 0.3, strap[2] + 0.05, tie_y + 0.3)
 
     # PROBED NETS
     # labelled in the top cell, so that benches find them under a layout fault too
