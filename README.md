@@ -31,7 +31,7 @@ a lumped model outside the drawn core.
 
 ## Results
 
-Every figure below is from the clean-clone CI run of 2026-12-21 (.ci/run on commit 0c19b82,
+Every figure below is from the clean-clone CI run of 2026-12-21 (.ci/run on commit cac6408,
 `signoff run` of both configurations, which ended in SIGNOFF OPEN; its reports were
 build/signoff/bfo_lo/report.json and build/signoff/bfo_core/report.json of that clone). Bands
 0 and 7 are the two ends of the band pin. The corners are tt (1.8 V, 27 C), slow (ss, 1.7 V,
@@ -120,10 +120,11 @@ typical (2026-12-21; one band for calib and start-up):
 | bfo_lo | tail | 3 | 249 | 251 | 10 |
 | bfo_core | core | 3 | 141 | 142 | 10 |
 
-Every run alone stays within half of its time-out. The clean-clone CI run of 2026-12-21
-(.ci/run with an empty HOME on commit 0c19b82, both configurations side by side with -j 8 on an
-otherwise idle 8-core machine) took 29.9 minutes of wall time and 200 minutes of user CPU
-time.
+Every run alone stays within half of its time-out. The last clean-clone CI run, of
+2026-12-21 (.ci/run with an empty HOME on commit cac6408, both configurations side by side with
+-j 8 on an otherwise idle 8-core machine), took 25.3 minutes of wall time and 173 minutes of
+user CPU time. The run before it, on commit 0c19b82 before the vss trunk reached the pair's
+tie, took 29.9 minutes and 200 CPU-minutes and gave the same figures.
 
 ## Ports
 
