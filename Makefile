@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all build rtl gmid layout extract run test pytest signoff bench bad-inputs \
-	khalf xco-width crossings times picture clean
+	khalf xco-width crossings times picture logic flow plots clean
 
 all: build
 
@@ -91,6 +91,19 @@ crossings: build
 # Each bench once, alone and on one core, at typical; prints its CPU and wall time.
 times: build
 	python3 benches/times.py signoff/bfo_lo.toml signoff/bfo_core.toml
+
+# LOGIC BENCH AND STOCK FLOW
+logic: build
+	python3 benches/logic.py
+
+flow:
+	python3 flow/run_flow.py
+
+# DATASHEET PLOTS
+# From the run folders of a whole sign-off run, named by RUN_LABEL in every figure.
+SIGNOFF_DIR ?= build/signoff/bfo_lo
+plots: $(VENV)/.done
+	python3 doc/plots.py --signoff-dir $(SIGNOFF_DIR) --run-label "$(RUN_LABEL)"
 
 # LAYOUT PICTURE FOR THE DATASHEET
 picture: build/layout/bfo_core.gds
