@@ -31,13 +31,14 @@ a lumped model outside the drawn core.
 
 ## Results
 
-Every figure below is from the clean-clone CI run of 2026-12-21 (.ci/run on commit cac6408,
-`signoff run` of both configurations, which ended in SIGNOFF OPEN; its reports were
-build/signoff/bfo_lo/report.json and build/signoff/bfo_core/report.json of that clone). Bands
-0 and 7 are the two ends of the band pin. The corners are tt (1.8 V, 27 C), slow (ss, 1.7 V,
--20 C, high R and C) and fast (ff, 1.9 V, 85 C, low R and C). "Extracted" means the drawn
-bfo_core's extraction with the load stage, detector and comparator as schematics; "schematic"
-means no drawn block.
+Every figure below is from the clean-clone CI run of 2026-12-21 (.ci/run on commit da8b32b,
+`signoff run` of both configurations, which ended in SIGNOFF OPEN on the pending rows only; its
+reports were build/signoff/bfo_lo/report.json and build/signoff/bfo_core/report.json of that
+clone). Bands 0 and 7 are the two ends of the band pin. The corners are tt (1.8 V, 27 C), slow
+(ss, 1.7 V, -20 C, high R and C) and fast (ff, 1.9 V, 85 C, low R and C). "Extracted" means the
+drawn bfo_core's extraction with the load stage, detector and comparator as schematics;
+"schematic" means no drawn block; "model" means the real-number model fitted at the same corner.
+doc/datasheet.md has the electrical table, the curves and the integration notes.
 
 | Row | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
@@ -63,14 +64,21 @@ means no drawn block.
 | detector_acquire (ns) | at most 20 | 16.5 | 14.5 | 16.7 | schematic |
 | detector_trip (mV) | at most 4.5 | 0.12 | 0.12 | 0.37 | schematic |
 | comparator_decision (ns) | at most 1 | 0.50 | 0.60 | 0.43 | schematic |
+| phase_noise, at 1 MHz, worse band (dBc/Hz) | at most -106 | -109.2 | -108.6 | -109.6 | model and .noise of the extracted core, estimate |
+| model_agreement, calibrated swing at band 7 (%) | at most 10 | 1.5 | 2.1 | 0.5 | model against extracted |
+| logic_bench, failed checks | 0 | 0 | | | Icarus, model |
+| logic_reset, unknown output bits | 0 | 0 | | | Icarus |
+| flow_violations | 0 | 0 | | | stock flow, sky130hd |
+| flow_slack, worst at slow and fast with 5% derate (ns) | at least 0 | +0.159 | | | stock flow, sky130hd |
 
 Power is a row at typical only; the figures in parentheses are printed by the same runs. The
 calibrated codes are 23, 25 and 21 at band 0 (tt, slow, fast) and 13, 12 and 13 at band 7, and
 fail stayed low in every run, the 16 mismatch samples included (codes 8 to 22). bfo_core's own
 configuration passes LVS and core_band_margin and catches its layout fault; its DRC is clean
-in KLayout's deck and open on one tool item (below). The planted faults of both
-configurations were caught. The rows of the model, the phase-noise estimate, the logic bench
-and the flow are not measured yet (signoff/pending).
+in KLayout's deck and open on one tool item (below). The four planted faults were caught: the
+reversed buffer winding by startup_mode, the pair's tie across the tail by LVS, the gate-line
+filter bypassed after done by phase_noise (-96.0 dBc/Hz at typical), and the en synchroniser
+that en no longer clears by logic_bench (16 failed checks).
 
 The extracted core adds about 200 fF to each core-tank node, so the band was re-tuned on it
 (the fixed MIM went from 10.8 to 7.4 um a side); on the schematic the same bank sits about
@@ -79,10 +87,9 @@ The extracted core adds about 200 fF to each core-tank node, so the band was re-
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this machine, and is judged by it: only a
-last line of SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, because the rows
-and parts that come later (the model and its phase-noise estimate, the logic bench and flow,
-the datasheet), the cross-coupled comparison that is out of reach, the two crossing cases and
-one tool item stand in signoff/pending, each with its reason.
+last line of SIGNOFF PASS is signed off. Today both configurations end in SIGNOFF OPEN, because
+the cross-coupled comparison, which three recorded attempts show out of reach, the two
+crossing cases and one tool item stand in signoff/pending, each with its reason.
 
 The tool item is Magic's full DRC of bfo_core, which marks "All taps must be contacted" on the
 gate of each of the 480 varactor units. A single varactor from the kit's own Magic generator,
@@ -99,11 +106,15 @@ on both sides.
 | `make bad-inputs` | the whole circuit with bad inputs (below) |
 | `make khalf`, `make xco-width`, `make crossings` | the sweeps outside CI (below) |
 | `make times` | each bench once, alone on one core, with its CPU and wall time |
+| `make logic` | the logic bench and reset test in Icarus |
+| `make flow` | lo_cal through the stock OpenROAD flow on sky130hd, into build/flow |
+| `make plots RUN_LABEL="..."` | the datasheet's plots in doc/ from the run folders of a whole `signoff run` (SIGNOFF_DIR, default build/signoff/bfo_lo), each naming the run |
 | `make picture` | doc/bfo_core_layout.png from the drawn core, with KLayout's Python (`PYTHON_EXE`) |
 
-`make` sets up a Python virtual environment in build/ from requirements.txt (NumPy, pytest and
-gdstk). ngspice 45, Icarus Verilog 13, Magic, KLayout, signoff and the SKY130 PDK under
-$PDK_ROOT are taken from the machine. .ci/run installs the rest with apt and calls `make test`.
+`make` sets up a Python virtual environment in build/ from requirements.txt (NumPy, pytest,
+gdstk and matplotlib). ngspice 45, Icarus Verilog 13, Magic, KLayout, OpenROAD-flow-scripts
+under $FLOW_HOME with its Yosys and OpenROAD, signoff and the SKY130 PDK under $PDK_ROOT are taken
+from the machine. .ci/run installs the rest with apt and calls `make test`.
 
 ## Run time
 
@@ -119,30 +130,23 @@ typical (2026-12-21; one band for calib and start-up):
 | bfo_lo | xco | 1 | 248 | 250 | 12 |
 | bfo_lo | tail | 3 | 249 | 251 | 10 |
 | bfo_core | core | 3 | 141 | 142 | 10 |
+| bfo_lo | model | 3 | 376 | 384 | 16 |
+| bfo_lo | noise | 3, and 3 more for the fault | 119 | 120 | 10 |
+| bfo_lo | logic | 1, and 1 more for the fault | 3 | 3 | default |
+| bfo_lo | flow | 1 | about 280 | 281 to 293 | 12 |
 
-Every run alone stays within half of its time-out. The last clean-clone CI run, of
-2026-12-21 (.ci/run with an empty HOME on commit cac6408, both configurations side by side with
--j 8 on an otherwise idle 8-core machine), took 25.3 minutes of wall time and 173 minutes of
-user CPU time. The run before it, on commit 0c19b82 before the vss trunk reached the pair's
-tie, took 29.9 minutes and 200 CPU-minutes and gave the same figures.
-
-## Ports
-
-| Port | Direction | Description |
-|---|---|---|
-| vdd, vss | supply | 1.7 to 1.9 V |
-| ibias | input | 20 uA reference current into the macro |
-| vref | input | swing target, vdd + 0.24 V for 585 mV of differential peak swing |
-| clk | input | 100 MHz calibration clock |
-| rst_n | input | asynchronous reset, active low |
-| en | input | enable; the tail turns on at once, and en low clears the search at once |
-| band2, band1, band0 | input | static band select, 0 is the lowest band |
-| lo_p, lo_n | output | buffer tank, the LO to the mixer |
-| code4 .. code0 | output | calibrated tail code |
-| done | output | search finished, one cycle after the code settles |
-| fail | output | target not reached at code 31, or already passed at code 0 |
+The last four rows were not made by `make times`: they are `signoff sim` runs at typical of
+2026-12-21 while the benches were written (the model and noise benches alone on the machine,
+the flow with other work beside it, on the one thread that signoff gives a command bench).
+Every run alone stays within half of its time-out. The last clean-clone CI run, of 2026-12-21
+(.ci/run with an empty HOME on commit da8b32b, both configurations side by side with -j 8 on an
+otherwise idle 8-core machine), took 35.0 minutes of wall time and 216 minutes of user CPU
+time, with exit status 0. The faults run after the benches, with less parallel work, and took
+the last five minutes of it.
 
 ## Blocks
+
+The ports, operating conditions and integration notes are in doc/datasheet.md.
 
 | Block | File | Contents |
 |---|---|---|
@@ -158,6 +162,8 @@ tie, took 29.9 minutes and 200 CPU-minutes and gave the same figures.
 | bfo_lo | cells/bfo_lo.spice | the macro: lo_analog and lo_cal |
 | xco_ref | cells/xco_ref.spice | cross-coupled oscillator for the comparison row |
 | coupled_inductor | models/coupled_inductor.spice | lumped windings with centre taps, Q = 10 at 4 GHz, winding capacitance |
+| real-number model | model/bfo_lo.sv | tank, pairs, detector and comparator as equations, with lo_cal driving them |
+| flow set-up | flow/ | config.mk, SDC and script of the stock OpenROAD flow for lo_cal |
 
 Devices are sized from the gm/ID tables that sizing/gmid.py builds in build/gmid from ngspice
 sweeps of nfet_01v8 and pfet_01v8 at the three corners. Multi-finger devices are written as
@@ -323,6 +329,29 @@ the table; `make bad-inputs` repeats them.
 
 The detector reads no swing without ibias, so the search climbs to code 31, confirms the miss
 and raises fail within the cycle budget. Nothing waits on a signal that may never come.
+
+## Model, phase noise, logic and flow
+
+The model bench (benches/model.py) runs the analog part at four tail codes of band 7 and one of
+band 0, a StrongARM run with a slow ramp, and one whole-circuit calibration at band 7, all on
+the extracted core at its corner; it fits model/bfo_lo.sv and runs the model's own calibration
+with lo_cal in Icarus. The noise bench (benches/noise.py) makes its own block runs, finds the
+calibrated codes of bands 0 and 7 with the model, and adds a Leeson estimate, with the noise
+factor from .noise of the core at that code, to the tail-noise FM term from .noise of tail_dac.
+It is an estimate from .noise, since ngspice has no periodic noise analysis. doc/datasheet.md
+gives the method and the figures.
+
+The logic bench (benches/logic_tb.sv) drives lo_cal around the model: searches at bands 0, 3
+and 7, band changes mid-search and after done, an en pulse of 4 ns between clk edges, rst_n
+mid-search, en low for one and three cycles, and the comparator stuck high and low. The reset
+test (benches/reset_tb.sv) counts unknown output bits after reset with en low and high and clk
+stopped and running. Both had no failure in the CI run; benches/logic.py runs them.
+flow/run_flow.py takes rtl/lo_cal.sv through the stock flow with read_slang, SYNTH_ARGS =
+-noabc, CORNERS = slow fast (ss 100 C 1.60 V, ff -40 C 1.95 V) and a 5% derate. In the CI run
+it placed 283 cells with taps and buffers, 44 of them flops, and left no routing or antenna
+violation; the worst slack was +0.159 ns (hold, fast corner) and the worst setup slack
++0.871 ns (slow corner). The flow's own `make lvs` fails as installed and is not run; signoff's checks stand
+instead.
 
 ## Design notes
 
