@@ -17,25 +17,25 @@ module bfo_lo_analog (
 );
 
   // PARAMETERS
-  // Defaults are the model bench's fit at typical (2026-12-21); a bench that fits its own
-  // corner passes them as plusargs of the same names.
+  // Defaults are the model bench's fit at typical in the CI run of 2026-12-21; a bench that
+  // fits its own corner passes them as plusargs of the same names.
   real vdd        = 1.8;
   real vref_above = 0.24;        // vref - vdd, V
-  real i_floor    = 1.458e-3;    // tail current at code 0, A
-  real i_lsb      = 70.45e-6;    // tail current per code, A
-  real f_top      = 4.2425e9;    // band 7 at the reference current, Hz
-  real c_ratio    = 0.0307;      // one bank segment over the rest of the tank capacitance
-  real pushing    = 8.26;        // relative frequency change per ampere of tail
-  real pushing2   = -2131.0;     // and per ampere squared
-  real i_ref      = 2.442e-3;    // reference current of f_top, A
-  real r_top      = 209.2;       // tank resistance at band 7, Ohm
-  real r_exponent = 2.63;        // tank resistance against frequency across the bands
-  real i_loss     = 0.161e-3;    // tail current that does not reach the tank, A
-  real gain       = 1.036;       // hold step over single-ended peak step
-  real vgs_hold   = 0.7017;      // follower Vgs at the peak, gain error included, V
-  real vgs_rep    = 0.6344;      // replica Vgs, V
-  real cmp_offset = -0.10e-3;    // input offset of the comparator, V
-  real t_decide   = 0.65;        // comparator decision time, ns
+  real i_floor    = 1.457e-3;    // tail current at code 0, A
+  real i_lsb      = 70.36e-6;    // tail current per code, A
+  real f_top      = 4.2423e9;    // band 7 at the reference current, Hz
+  real c_ratio    = 0.03072;     // one bank segment over the rest of the tank capacitance
+  real pushing    = 8.267;       // relative frequency change per ampere of tail
+  real pushing2   = -2120.0;     // and per ampere squared
+  real i_ref      = 2.440e-3;    // reference current of f_top, A
+  real r_top      = 209.1;       // tank resistance at band 7, Ohm
+  real r_exponent = 2.630;       // tank resistance against frequency across the bands
+  real i_loss     = 0.1606e-3;   // tail current that does not reach the tank, A
+  real gain       = 1.033;       // hold step over single-ended peak step
+  real vgs_hold   = 0.7009;      // follower Vgs at the peak, gain error included, V
+  real vgs_rep    = 0.6343;      // replica Vgs, V
+  real cmp_offset = -0.105e-3;   // input offset of the comparator, V
+  real t_decide   = 0.652;       // comparator decision time, ns
   // Not fitted. The search reads the detector 40 ns after each code change and 30 ns
   // after each reset, when the hold is still about 50 uV short of its settled level, so
   // a trial closer than that to the trip can go either way, as on transistors.

@@ -10,6 +10,7 @@ reset_drop (0.1 V) while det_rst is high and returns with tau_acq (4 ns), so it 
 decided low. The transistor detector has the same kind of residue (first_fire_settling), so this
 is not a fault of lo_cal.
 
-**Fix:** none in the logic. The model says so beside tau_acq, and the logic bench's cases are run
-at the typical fit, whose closest decision is 0.68 mV from the trip. The forced case above is not
-in the bench; it is recorded here.
+**Fix:** none in the logic. The model says so beside tau_acq. At the model's defaults (the fit
+at typical in the CI run of 2026-12-21) every trial that a search makes at any band is at least
+1.25 mV from the trip (band 5), by the model's own equations, so the logic bench's cases are
+clear of it. The forced case above is not in the bench; it is recorded here.
