@@ -54,7 +54,13 @@ def main():
         fail(f"the flow stopped with status {status}; log in {log_path}")
 
     # FIGURES
-    logs = run_dir / "logs" / "sky130hd" / "lo_cal" / "base"
+    violations, worst = flow_figures(run_dir / "logs" / "sky130hd" / "lo_cal" / "base")
+    print(f"violations = {violations}")
+    print(f"worst_slack_ns = {worst:.4f}")
+
+
+def flow_figures(logs):
+    """Routing and antenna violations, and the worse of setup and hold slack."""
     route = logs / "5_2_route.json"
     final = logs / "6_report.json"
     drc = read_metric(route, "detailedroute__route__drc_errors")
@@ -67,9 +73,7 @@ def main():
     worst = min(setup, hold)
     if abs(worst) > UNCONSTRAINED_NS:
         fail(f"worst slack of {worst} ns: no path was timed")
-
-    print(f"violations = {int(drc) + int(antenna)}")
-    print(f"worst_slack_ns = {worst:.4f}")
+    return int(drc) + int(antenna), worst
 
 
 if __name__ == "__main__":
