@@ -142,7 +142,9 @@ Every run alone stays within half of its time-out. The last clean-clone CI run, 
 (.ci/run with an empty HOME on commit da8b32b, both configurations side by side with -j 8 on an
 otherwise idle 8-core machine), took 35.0 minutes of wall time and 216 minutes of user CPU
 time, with exit status 0. The faults run after the benches, with less parallel work, and took
-the last five minutes of it.
+the last five minutes of it. On a 2-core machine the same 216 CPU-minutes would need about 110
+minutes at best, most of them in the 22 whole-circuit calib runs (16 of them the locked
+mismatch samples); this has not been run.
 
 ## Blocks
 
