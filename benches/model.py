@@ -33,7 +33,7 @@ def main():
     comparator = model_fit.run_comparator(folder, macro)
     params = model_fit.fit(cores, comparator, model_fit.vdd())
     (folder / "params.txt").write_text("".join(f"{k} = {v:.6g}\n" for k, v in params.items()))
-    model = model_fit.run_model(folder, params, BAND)
+    model = model_fit.run_model(model_fit.compile_model(folder), params, BAND)
     if model["fail"]:
         raise measure.MeasureError("the model's search ended in fail")
 

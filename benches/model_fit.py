@@ -158,6 +158,37 @@ def fit(cores, comparator, supply_volts):
     }
 
 
+# MODEL EQUATIONS
+# The equations of model/bfo_lo.sv, for the figures that the model does not print
+
+def tail_current(params, code):
+    return params["i_floor"] + params["i_lsb"] * np.asarray(code, dtype=float)
+
+
+def band_frequency(params, band):
+    return params["f_top"] / math.sqrt(1 + params["c_ratio"] * (TOP_BAND - band))
+
+
+def tank_frequency(params, band, current):
+    excess = current - params["i_ref"]
+    return band_frequency(params, band) * (1 + params["pushing"] * excess + params["pushing2"] * excess ** 2)
+
+
+def pushing_hz_per_a(params, band, current):
+    """Magnitude of the frequency's slope against the tail current."""
+    excess = current - params["i_ref"]
+    return abs(band_frequency(params, band) * (params["pushing"] + 2 * params["pushing2"] * excess))
+
+
+def tank_resistance(params, band):
+    return params["r_top"] * (band_frequency(params, band) / params["f_top"]) ** params["r_exponent"]
+
+
+def settled_swing(params, band, current):
+    above = np.asarray(current, dtype=float) - params["i_loss"]
+    return np.where(above > 0, 4 / math.pi * tank_resistance(params, band) * above, 0.0)
+
+
 # MODEL RUN
 
 def compile_model(folder):
@@ -170,9 +201,9 @@ def compile_model(folder):
     return binary
 
 
-def run_model(folder, params, band):
-    """One calibration of the model with lo_cal at a band; its printed figures."""
-    binary = compile_model(folder)
+def run_model(binary, params, band):
+    """One calibration of the compiled model with lo_cal at a band; its printed figures."""
+    folder = binary.parent
     plusargs = [f"+{name}={value:.9g}" for name, value in params.items()] + [f"+band={band}"]
     result = subprocess.run(["vvp", "-n", str(binary)] + plusargs, capture_output=True, text=True)
     (folder / f"model_b{band}.log").write_text(result.stdout + result.stderr)

@@ -100,14 +100,11 @@ def power_sum_dbc(*terms):
 
 
 def band_estimate(folder, params, band, code, kelvin, supply_line):
-    segments = model_fit.TOP_BAND - band
-    tail = params["i_floor"] + params["i_lsb"] * code
-    band_f = params["f_top"] / math.sqrt(1 + params["c_ratio"] * segments)
-    excess = tail - params["i_ref"]
-    f0 = band_f * (1 + params["pushing"] * excess + params["pushing2"] * excess ** 2)
-    push = abs(band_f * (params["pushing"] + 2 * params["pushing2"] * excess))
-    resistance = params["r_top"] * (band_f / params["f_top"]) ** params["r_exponent"]
-    swing = 4 / math.pi * resistance * (tail - params["i_loss"])
+    tail = float(model_fit.tail_current(params, code))
+    f0 = model_fit.tank_frequency(params, band, tail)
+    push = model_fit.pushing_hz_per_a(params, band, tail)
+    resistance = model_fit.tank_resistance(params, band)
+    swing = float(model_fit.settled_swing(params, band, tail))
     signal = swing ** 2 / 2 / resistance
 
     factor = noise_factor(folder, band, f0)
@@ -149,9 +146,10 @@ def main():
     params = model_fit.fit(cores, comparator, model_fit.vdd())
     (folder / "params.txt").write_text("".join(f"{k} = {v:.6g}\n" for k, v in params.items()))
 
+    binary = model_fit.compile_model(folder)
     codes = {}
     for band in BANDS:
-        run = model_fit.run_model(folder, params, band)
+        run = model_fit.run_model(binary, params, band)
         if run["fail"]:
             raise measure.MeasureError(f"the model's search at band {band} ended in fail")
         codes[band] = int(run["code"])

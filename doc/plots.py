@@ -20,6 +20,7 @@ from matplotlib.lines import Line2D  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
+import model_fit  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:red"}
@@ -183,11 +184,8 @@ def load_band(spec, partial):
 
 
 def model_swing(params, band, codes):
-    """Settled differential peak swing of the model at a band, as in bfo_lo.sv's settled_swing."""
-    band_frequency = params["f_top"] / math.sqrt(1 + params["c_ratio"] * (TOP_BAND - band))
-    resistance = params["r_top"] * (band_frequency / params["f_top"]) ** params["r_exponent"]
-    current = params["i_floor"] + params["i_lsb"] * np.asarray(codes, dtype=float)
-    return np.where(current > params["i_loss"], 4 / math.pi * resistance * (current - params["i_loss"]), 0.0)
+    """Settled differential peak swing of the model at a band, against tail code."""
+    return model_fit.settled_swing(params, band, model_fit.tail_current(params, codes))
 
 
 def load_model(spec, partial):
