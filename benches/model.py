@@ -11,7 +11,6 @@ import measure  # noqa: E402
 import model_fit  # noqa: E402
 
 BAND = 7
-CORE_RUNS = [(7, 0), (7, 10), (7, 18), (7, 31), (0, 24)]
 
 
 def transistor_calibration(folder, macro):
@@ -29,10 +28,7 @@ def main():
     folder = command.run_folder()
     macro = command.write_macro(folder)
     reference = transistor_calibration(folder, macro)
-    cores = model_fit.run_cores(folder, macro, CORE_RUNS)
-    comparator = model_fit.run_comparator(folder, macro)
-    params = model_fit.fit(cores, comparator, model_fit.vdd())
-    (folder / "params.txt").write_text("".join(f"{k} = {v:.6g}\n" for k, v in params.items()))
+    _, params = model_fit.fit_at_corner(folder, macro)
     model = model_fit.run_model(model_fit.compile_model(folder), params, BAND)
     if model["fail"]:
         raise measure.MeasureError("the model's search ended in fail")

@@ -16,6 +16,7 @@ CORE_STOP = 28e-9
 SETTLED = (20e-9, 28e-9)
 VREF_ABOVE = 0.24
 TOP_BAND = 7
+CORE_RUNS = [(7, 0), (7, 10), (7, 18), (7, 31), (0, 24)]  # (band, code)
 MODEL_SOURCES = ("model/bfo_lo.sv", "model/calibrate.sv", "rtl/lo_cal.sv")
 
 
@@ -156,6 +157,14 @@ def fit(cores, comparator, supply_volts):
         "gain": float(gain), "vgs_hold": float(vgs_hold), "vgs_rep": float(vgs_rep),
         "cmp_offset": comparator["cmp_offset"], "t_decide": comparator["t_decide"],
     }
+
+
+def fit_at_corner(folder, macro):
+    """Core runs, comparator run and fitted parameters, which also go to params.txt."""
+    cores = run_cores(folder, macro, CORE_RUNS)
+    params = fit(cores, run_comparator(folder, macro), vdd())
+    (folder / "params.txt").write_text("".join(f"{k} = {v:.6g}\n" for k, v in params.items()))
+    return cores, params
 
 
 # MODEL EQUATIONS

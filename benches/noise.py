@@ -13,7 +13,6 @@ import measure  # noqa: E402
 import model_fit  # noqa: E402
 
 BANDS = (0, 7)
-CORE_RUNS = [(7, 0), (7, 10), (7, 18), (7, 31), (0, 24)]
 OFFSET = 1e6
 OFFSETS = np.logspace(4, 8, 41)
 BOLTZMANN = 1.380649e-23
@@ -141,10 +140,7 @@ def with_worst(figures):
 def main():
     folder = command.run_folder()
     macro = command.write_macro(folder)
-    cores = model_fit.run_cores(folder, macro, CORE_RUNS)
-    comparator = model_fit.run_comparator(folder, macro)
-    params = model_fit.fit(cores, comparator, model_fit.vdd())
-    (folder / "params.txt").write_text("".join(f"{k} = {v:.6g}\n" for k, v in params.items()))
+    cores, params = model_fit.fit_at_corner(folder, macro)
 
     binary = model_fit.compile_model(folder)
     codes = {}

@@ -34,8 +34,8 @@ BAND_CODES = {0: "floor code 0", 31: "full-scale code 31"}
 BAND_SETTLED = (16e-9, 24e-9)
 BAND_EDGES_GHZ = (3.9, 4.1)
 
-MODEL_CODES = (0, 10, 18, 31)
-MODEL_SETTLED = (20e-9, 28e-9)
+MODEL_CODES = tuple(code for band, code in model_fit.CORE_RUNS if band == TOP_BAND)
+MODEL_SETTLED = model_fit.SETTLED
 MODEL_PARAMS = ("i_floor", "i_lsb", "r_top", "i_loss", "f_top", "c_ratio", "r_exponent")
 TARGET_MV = 600
 WINDOW_MV = (480, 720)
