@@ -9,11 +9,12 @@ successive-approximation search clocked at 100 MHz sets the 5-bit tail code to t
 current whose swing reaches the target that vref sets, and then joins the tail's gate line to
 a 2 MOhm, 7.2 pF filter.
 
-Every figure below comes from one run: the clean-clone CI run of 2026-12-21 on commit da8b32b
-(.ci/run with an empty HOME, `signoff run` of both configurations, which ended in SIGNOFF OPEN
-on the pending rows only). "Extracted" means the drawn bfo_core's extraction (capacitance only)
-with the load stage, detector and comparator as schematics; "schematic" means no drawn block;
-"model" means the real-number model fitted at the same corner.
+Every figure below comes from the clean-clone CI run of 2026-12-21 on commit da8b32b (.ci/run
+with an empty HOME, `signoff run` of both configurations, which ended in SIGNOFF OPEN on the
+pending rows only), unless it names another run. "Extracted" means the drawn bfo_core's
+extraction (capacitance only) with the load stage, detector and comparator as schematics;
+"schematic" means no drawn block; "model" means the real-number model fitted at the same
+corner.
 
 ## Block diagram
 
@@ -210,8 +211,9 @@ whole-circuit calibration on transistors at band 7 in the same bench:
 | Comparator offset (mV) | -0.10 | -0.11 | -0.10 |
 
 The model's search ends one code above the transistors' at every corner, so the error is about
-one code step of swing (19 mV at band 7). The detector gain in the macro is near 1 rather than the 0.9 of a pure sine, because
-the single-ended peak also carries the buffer tap's common mode at twice the frequency.
+one code step of swing (19 mV at band 7). The detector gain in the macro is near 1 rather than
+the 0.9 of a pure sine, because the single-ended peak also carries the buffer tap's common mode
+at twice the frequency.
 
 The envelope and detector time constants are not fitted; the search reads the detector 30 ns
 after each reset, by when the model's hold is within about 50 uV of its settled level.
@@ -219,27 +221,28 @@ after each reset, by when the model's hold is within about 50 uV of its settled 
 ## The inductor's requirement
 
 The detector takes the larger single-ended peak of lo_p and lo_n, so it also sees the common
-mode of the buffer tap at twice the oscillation frequency, which depends on how strongly the two
-halves of the buffer winding couple (khalf). Our lumped model assumes khalf = 0.5. `make khalf`
-(README) shows the calibrated swing in its window at every band for khalf of 0.225 or more, and
-leaving it at band 7 below (739 mV at 0.2). The buffer winding must therefore have khalf of at
-least 0.225, that is, a common-mode inductance from each end to the centre tap,
-L2/2 (1 - khalf)/(1 + khalf), of at most 1.27 nH. A symmetric centre-tapped spiral normally
-meets this. Only Q = 10 at 4 GHz has been simulated. With it the floor stays below the target
-(band 7 floor 347 mV at typical against the 490 mV limit) and the full scale above it (band 0
-at slow calibrates at code 25 of 31); a lower Q needs more tail current and leaves less of the
-code range.
+mode of the buffer tap at twice the oscillation frequency, which depends on how strongly the
+two halves of the buffer winding couple (khalf). Our lumped model assumes khalf = 0.5. The runs
+of `make khalf` of 2026-12-21 (README) show the calibrated swing in its window at every band
+for khalf of 0.225 or more, and leaving it at band 7 below (739 mV at 0.2). The buffer winding
+must therefore have khalf of at least 0.225, that is, a common-mode inductance from each end to
+the centre tap, L2/2 (1 - khalf)/(1 + khalf), of at most 1.27 nH. A symmetric centre-tapped
+spiral normally meets this. Only Q = 10 at 4 GHz has been simulated. With it the floor stays
+below the target (band 7 floor 347 mV at typical against the 490 mV limit) and the full scale
+above it (band 0 at slow calibrates at code 25 of 31); a lower Q needs more tail current and
+leaves less of the code range.
 
 ## Crossings
 
 At the crossings of the ranges (slow transistors with nominal or fast passives, and the
-reverse, at both temperature ends; `make crossings`, README), the detector, comparator and
-start-up rows hold everywhere. The band does not: band 0 at the floor code moves by 387 MHz
-between ff transistors with high R and C and ss with low R and C, more than eight codes of
-80 MHz can cover beyond 3.9 to 4.1 GHz, and the band rows miss at five of six crossings (by up
-to 206 MHz). Where the band sits high, band 7 calibrates at low codes where the pushing is
-largest, and the tail FM term misses -112 dBc/Hz at two crossings (-111.3 and -109.7 dBc/Hz).
-Both are listed in signoff/pending. The fine-tuning varactor of later work is their mend.
+reverse, at both temperature ends; the runs of `make crossings` of 2026-12-21, README), the
+detector, comparator and start-up rows hold everywhere. The band does not: band 0 at the floor
+code moves by 387 MHz between ff transistors with high R and C and ss with low R and C, more
+than eight codes of 80 MHz can cover beyond 3.9 to 4.1 GHz, and the band rows miss at five of
+six crossings (by up to 206 MHz). Where the band sits high, band 7 calibrates at low codes
+where the pushing is largest, and the tail FM term misses -112 dBc/Hz at two crossings (-111.3
+and -109.7 dBc/Hz). Both are listed in signoff/pending. The fine-tuning varactor of later work
+is their mend.
 
 ## Integration notes
 
@@ -249,7 +252,8 @@ Both are listed in signoff/pending. The fine-tuning varactor of later work is th
   with the quantisation and offsets inside the rest. vref must track vdd; a fixed vref moves
   the target by the same 2/gain per millivolt of supply.
 - ibias must be present before en. Without it the detector reads no swing, the search climbs
-  to code 31, confirms the miss and raises fail within 37 cycles (README, bad inputs).
+  to code 31, confirms the miss and raises fail within 37 cycles (bad-input runs of
+  2026-12-21, README).
 - clk may be slower than 100 MHz. A faster clock shortens the 30 ns that the detector gets to
   settle after each reset.
 - fail high with done means the target was not met: code 31 below target (ibias missing, a
