@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import command  # noqa: E402
 import measure  # noqa: E402
 import model_fit  # noqa: E402
+import tail_post  # noqa: E402
 
 BANDS = (0, 7)
 OFFSET = 1e6
@@ -90,10 +91,6 @@ def leeson_dbc(offset, f0, quality, noise_factor_value, signal_watts, kelvin):
     return 10 * np.log10(2 * noise_factor_value * BOLTZMANN * kelvin / signal_watts * shaped)
 
 
-def fm_dbc(offset, push_hz_per_a, noise_a_per_rthz):
-    return 10 * np.log10(push_hz_per_a ** 2 * noise_a_per_rthz ** 2 / (2 * offset ** 2))
-
-
 def power_sum_dbc(*terms):
     return 10 * np.log10(sum(10 ** (np.asarray(term) / 10) for term in terms))
 
@@ -113,7 +110,7 @@ def band_estimate(folder, params, band, code, kelvin, supply_line):
     tail_noise = np.exp(np.interp(np.log(OFFSETS), np.log(freq), np.log(columns["onoise_spectrum"])))
 
     leeson = leeson_dbc(OFFSETS, f0, loaded_q, factor, signal, kelvin)
-    fm = fm_dbc(OFFSETS, push, tail_noise)
+    fm = tail_post.fm_dbc(push, tail_noise, OFFSETS)
     total = power_sum_dbc(leeson, fm)
     np.savetxt(folder / f"pn_b{band}.txt", np.column_stack([OFFSETS, total, leeson, fm]),
                header="offset_hz total_dbc leeson_dbc tail_fm_dbc", fmt="%.6g")

@@ -58,7 +58,7 @@ def pushing(currents, frequencies, code):
 
 def fm_dbc(push_hz_per_a, noise_a_per_rthz, offset=OFFSET):
     """Single-sideband phase noise of the frequency modulation that a tail noise current causes."""
-    return 10 * math.log10(push_hz_per_a ** 2 * noise_a_per_rthz ** 2 / (2 * offset ** 2))
+    return 10 * np.log10(push_hz_per_a ** 2 * noise_a_per_rthz ** 2 / (2 * offset ** 2))
 
 
 def oscillator_run(folder, band, code):

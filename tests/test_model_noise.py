@@ -10,6 +10,7 @@ import command  # noqa: E402
 import measure  # noqa: E402
 import model_fit  # noqa: E402
 import noise  # noqa: E402
+import tail_post  # noqa: E402
 
 PARAMS = {"i_floor": 1.5e-3, "i_lsb": 70e-6, "f_top": 4.24e9, "c_ratio": 0.03, "pushing": 8.0,
           "pushing2": -2000.0, "r_top": 210.0, "r_exponent": 2.5, "i_loss": 0.16e-3,
@@ -120,7 +121,7 @@ def test_leeson_known_value():
 
 
 def test_fm_term_and_power_sum():
-    assert noise.fm_dbc(1e6, 20e6 / 1e-3, 0.1e-9) == pytest.approx(
+    assert tail_post.fm_dbc(20e6 / 1e-3, 0.1e-9, 1e6) == pytest.approx(
         10 * math.log10((20e9 * 0.1e-9) ** 2 / 2e12), abs=1e-9)
     assert noise.power_sum_dbc(-110.0, -110.0) == pytest.approx(-106.99, abs=0.01)
 
