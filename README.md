@@ -139,12 +139,13 @@ The last four rows were not made by `make times`: they are `signoff sim` runs at
 2026-12-21 while the benches were written (the model and noise benches alone on the machine,
 the flow with other work beside it, on the one thread that signoff gives a command bench).
 Every run alone stays within half of its time-out. The last clean-clone CI run, of 2026-12-21
-(.ci/run with an empty HOME on commit da8b32b, both configurations side by side with -j 8 on an
-otherwise idle 8-core machine), took 35.0 minutes of wall time and 216 minutes of user CPU
-time, with exit status 0. The faults run after the benches, with less parallel work, and took
-the last five minutes of it. On a 2-core machine the same 216 CPU-minutes would need about 110
-minutes at best, most of them in the 22 whole-circuit calib runs (16 of them the locked
-mismatch samples); this has not been run.
+(.ci/run with an empty HOME on commit 79a21ec, both configurations side by side with -j 8 on an
+otherwise idle 8-core machine), took 33.7 minutes of wall time and 207 minutes of user CPU
+time, with exit status 0, and gave the same figures as the run on da8b32b that the tables
+quote (35.0 minutes and 216 CPU-minutes). The faults run after the benches, with less
+parallel work, and took the last four to five minutes of each. On a 2-core machine the same
+CPU time would need about 105 minutes at best, most of it in the 22 whole-circuit calib runs
+(16 of them the locked mismatch samples); this has not been run.
 
 ## Blocks
 
