@@ -1,5 +1,5 @@
 .subckt tail_dac tail_c tail_b ibias osc_en done code4 code3 code2 code1 code0 vdd vss
-+ wu=4.66 nfloor=21 lfilt=2188
++ wu=6.99 nfloor=14 lfilt=2188
 
 * REFERENCE
 * ibias (20 uA) into a diode at gm/ID 8, L = 1 um: 7.2 uA/um, so 2.8 um. The diode is
@@ -25,12 +25,12 @@ xpd done_b done vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xnd done_b done vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * UNIT MIRRORS
-* One unit per side is one finger of wu at the reference density: 33 uA a side, 67 uA a
-* code step. The floor of 21 units (1.4 mA) starts the core with margin at band 0, slow,
-* and stays near 60% of the swing target at band 7, fast; full scale is 52 units
-* (3.5 mA), about 1.3 times the target at band 0, slow. L = 1 um for matching and output
-* resistance. Each group is drawn as that many fingers in parallel, so mult gives the
-* group the mismatch of its whole area.
+* One unit per side is one finger of wu at the reference density: 50 uA a side, 100 uA a
+* code step. The floor of 14 units (1.4 mA) starts the core with margin at band 0, slow,
+* and stays near 60% of the swing target at band 7, fast. Full scale is 45 units
+* (4.5 mA), so that band 0 at slow still calibrates with ibias 20% low and vref 40 mV
+* high. L = 1 um for matching and output resistance. Each group is drawn as that many
+* fingers in parallel, so mult gives the group the mismatch of its whole area.
 xflc nflc vgate vss vss sky130_fd_pr__nfet_01v8 w={wu} l=1 m={nfloor} mult={nfloor} ad={wu*0.29} as={wu*0.29} pd={2*wu+0.58} ps={2*wu+0.58}
 xflb nflb vgate vss vss sky130_fd_pr__nfet_01v8 w={wu} l=1 m={nfloor} mult={nfloor} ad={wu*0.29} as={wu*0.29} pd={2*wu+0.58} ps={2*wu+0.58}
 x4c n4c vgate vss vss sky130_fd_pr__nfet_01v8 w={wu} l=1 m=16 mult=16 ad={wu*0.29} as={wu*0.29} pd={2*wu+0.58} ps={2*wu+0.58}
@@ -48,10 +48,11 @@ x0b n0b vgate vss vss sky130_fd_pr__nfet_01v8 w={wu} l=1 ad={wu*0.29} as={wu*0.2
 * Each code bit steers its units either into the tail or into the dump node, so the unit
 * drains and the gate line stay put while the search changes the code. Only enable moves
 * them: with osc_en low the floor, every tail switch and the dump switch are open.
-* Switches are 0.6 um per unit: about 40 mV at Vgs 1 V, slow. The floor and bit 4
-* switches are written as the fingers they are drawn with (four and two).
-xsflc tail_c en_on nflc vss sky130_fd_pr__nfet_01v8 w={nfloor*0.15} l=0.15 m=4 mult=4 ad={nfloor*0.15*0.29} as={nfloor*0.15*0.29} pd={2*nfloor*0.15+0.58} ps={2*nfloor*0.15+0.58}
-xsflb tail_b en_on nflb vss sky130_fd_pr__nfet_01v8 w={nfloor*0.15} l=0.15 m=4 mult=4 ad={nfloor*0.15*0.29} as={nfloor*0.15*0.29} pd={2*nfloor*0.15+0.58} ps={2*nfloor*0.15+0.58}
+* Switches are 0.4 um per unit (0.9 um for the floor): about 60 mV at Vgs 1 V, slow, which
+* the unit mirrors' headroom takes. The floor and bit 4 switches are written as the
+* fingers they are drawn with (four and two).
+xsflc tail_c en_on nflc vss sky130_fd_pr__nfet_01v8 w={nfloor*0.225} l=0.15 m=4 mult=4 ad={nfloor*0.225*0.29} as={nfloor*0.225*0.29} pd={2*nfloor*0.225+0.58} ps={2*nfloor*0.225+0.58}
+xsflb tail_b en_on nflb vss sky130_fd_pr__nfet_01v8 w={nfloor*0.225} l=0.15 m=4 mult=4 ad={nfloor*0.225*0.29} as={nfloor*0.225*0.29} pd={2*nfloor*0.225+0.58} ps={2*nfloor*0.225+0.58}
 xs4c tail_c g4 n4c vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 m=2 mult=2 ad=1.39 as=1.39 pd=10.2 ps=10.2
 xd4c dump d4 n4c vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 m=2 mult=2 ad=1.39 as=1.39 pd=10.2 ps=10.2
 xs4b tail_b g4 n4b vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 m=2 mult=2 ad=1.39 as=1.39 pd=10.2 ps=10.2
@@ -74,7 +75,7 @@ xs0b tail_b g0 n0b vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd
 xd0b dump d0 n0b vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * DUMP SWITCH
-* carries up to 31 units (2 mA) to vdd with under 30 mV at slow
+* carries up to 31 units (3.1 mA) to vdd with under 50 mV at slow
 * written as the five 4 um fingers it is drawn with
 xdump dump en_off vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

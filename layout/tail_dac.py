@@ -230,6 +230,11 @@ def draw_array(top, wu, length, units, trunks):
         centres = [k * pitch for k in range(-(columns + 1) // 2, (columns + 1) // 2 + 1)]
     else:
         centres = [(k + 0.5) * pitch for k in range(-(columns // 2 + 1), columns // 2 + 1)]
+    # Dummy pairs at both ends until the array covers the switch row's drain trunks. A
+    # trunk beyond the array's edge would cross the gate line that runs up its left side.
+    reach = max((abs(x) for xs in trunks.values() for x in xs), default=0.0)
+    while centres[-1] + half_width < reach + 0.8:
+        centres = [centres[0] - pitch] + centres + [centres[-1] + pitch]
     half_diff = wu / 2
     row_pitch = kit.snap(wu + ROW_EXTRA)
     diff_left = centres[0] - half_width
