@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Noise bench: Leeson estimate on the model's tank plus the tail's FM term, at one corner."""
+"""Noise bench: Leeson estimate at the LO port plus the tail's FM term, at one corner."""
 
 import math
 import sys
@@ -17,43 +17,62 @@ BANDS = (0, 7)
 OFFSET = 1e6
 OFFSETS = np.logspace(4, 8, 41)
 BOLTZMANN = 1.380649e-23
-INDUCTOR_LOSS = ("rla", "rlb", "rlc", "rld")
+WINDING_LOSS = ("rla", "rlb", "rlc", "rld")
+SWEEP = "noise v(lo_p, lo_n) iprobe lin 241 3.4g 4.8g"
 
 
 # CORE NOISE AND TANK
 
 def core_control(codes):
     lines = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+    silence = [f"alter @r.xlo.xind.{name}[noisy] = 0" for name in WINDING_LOSS]
     plot = 1
     for band, code in codes.items():
-        sweep = "noise v(lo_p, lo_n) iprobe lin 241 3.4g 4.8g"
+        # oscillator at its calibrated bias
         lines += [f"alterparam band = {band}", f"alterparam code = {code}", "alterparam osc = 1",
-                  "reset", sweep, f"setplot noise{plot}", f"wrdata noise_all_b{band}.txt onoise_spectrum"]
-        lines += [f"alter @r.xlo.xind.{name}[noisy] = 0" for name in INDUCTOR_LOSS]
-        lines += [sweep, f"setplot noise{plot + 2}", f"wrdata noise_rest_b{band}.txt onoise_spectrum",
-                  "alterparam osc = 0", "reset", "ac lin 351 2.5g 6g",
-                  "let z = mag(v(lo_p) - v(lo_n))", f"wrdata tank_b{band}.txt z", "setplot const"]
-        plot += 4
+                  "reset", SWEEP, f"setplot noise{plot}",
+                  f"wrdata noise_all_b{band}.txt onoise_spectrum"]
+        lines += silence + [SWEEP, f"setplot noise{plot + 2}",
+                            f"wrdata noise_rest_b{band}.txt onoise_spectrum"]
+
+        # passive tank, pairs off
+        lines += ["alterparam osc = 0", "reset", "ac lin 351 2.5g 6g",
+                  "let z = mag(v(lo_p) - v(lo_n))", f"wrdata tank_b{band}.txt z",
+                  SWEEP, f"setplot noise{plot + 4}",
+                  f"wrdata tank_noise_all_b{band}.txt inoise_spectrum"]
+        lines += silence + [SWEEP, f"setplot noise{plot + 6}",
+                            f"wrdata tank_noise_rest_b{band}.txt inoise_spectrum", "setplot const"]
+        plot += 8
     return ".control\n" + "\n".join(lines) + "\n.endc\n"
 
 
-def noise_factor(folder, band, f0):
-    """Tank-node noise over that of the inductor's loss, at the oscillation frequency."""
-    freq, total = measure.read_wrdata(folder / f"noise_all_b{band}.txt", ["onoise_spectrum"])
-    freq_rest, rest = measure.read_wrdata(folder / f"noise_rest_b{band}.txt", ["onoise_spectrum"])
-    if len(freq) != len(freq_rest) or np.any(freq != freq_rest):
-        raise measure.MeasureError(f"band {band}: the two noise sweeps differ")
-    if not freq[0] < f0 < freq[-1]:
-        raise measure.MeasureError(f"band {band}: {f0:g} Hz lies outside the noise sweep")
-    total = np.interp(f0, freq, total["onoise_spectrum"]) ** 2
-    loss = total - np.interp(f0, freq, rest["onoise_spectrum"]) ** 2
-    if loss <= 0:
-        raise measure.MeasureError(f"band {band}: the inductor's loss adds no noise")
-    return float(total / loss)
+def spot(folder, name, column, frequency):
+    freq, columns = measure.read_wrdata(folder / name, [column])
+    if not freq[0] < frequency < freq[-1]:
+        raise measure.MeasureError(f"{name}: {frequency:g} Hz lies outside the sweep")
+    return float(np.interp(frequency, freq, columns[column]))
 
 
-def characteristic_impedance(folder, band):
-    """sqrt(L/C) of the passive tank at the buffer port: peak resistance over its Q."""
+def winding_ratio(folder, band, f0):
+    """Core's noise at the LO port over the part of it that the windings' loss makes, at f0."""
+    total = spot(folder, f"noise_all_b{band}.txt", "onoise_spectrum", f0) ** 2
+    rest = spot(folder, f"noise_rest_b{band}.txt", "onoise_spectrum", f0) ** 2
+    if total - rest <= 0:
+        raise measure.MeasureError(f"band {band}: the windings' loss adds no noise")
+    return total / (total - rest)
+
+
+def winding_noise(folder, band, frequency):
+    """Noise current of the windings' loss at the passive tank's LO port, A^2/Hz."""
+    total = spot(folder, f"tank_noise_all_b{band}.txt", "inoise_spectrum", frequency) ** 2
+    rest = spot(folder, f"tank_noise_rest_b{band}.txt", "inoise_spectrum", frequency) ** 2
+    if total - rest <= 0:
+        raise measure.MeasureError(f"band {band}: the windings' loss adds no noise to the passive tank")
+    return total - rest
+
+
+def port_tank(folder, band):
+    """Peak frequency, peak resistance and Q of the passive tank at the LO port."""
     freq, columns = measure.read_wrdata(folder / f"tank_b{band}.txt", ["z"])
     z = columns["z"]
     peak = int(np.argmax(z))
@@ -67,8 +86,35 @@ def characteristic_impedance(folder, band):
     low_index, high_index = below[-1], peak + above[0]
     low = np.interp(half, [z[low_index], z[low_index + 1]], [freq[low_index], freq[low_index + 1]])
     high = np.interp(half, [z[high_index], z[high_index - 1]], [freq[high_index], freq[high_index - 1]])
-    quality = freq[peak] / (high - low)
-    return float(z[peak] / quality), float(quality)
+    return float(freq[peak]), float(z[peak]), float(freq[peak] / (high - low))
+
+
+def port_figures(folder, band, f0, swing, kelvin):
+    """Noise factor, signal power and loaded Q at the LO port, all against one resistance.
+
+    The reference is the passive tank's peak resistance at the LO port with its load, which
+    is the loss that the pairs make up there. F is the port's noise current over that of
+    this resistance, Ps the power that the swing drives into it and Q_L this resistance
+    over sqrt(L/C) at the port. With one resistance in all three, Leeson far from the
+    carrier reduces to i_n^2 / (A^2 (4 pi fm C)^2), whatever the reference is.
+    """
+    peak_hz, resistance, quality = port_tank(folder, band)
+
+    # Take only a ratio from the runs at the calibrated bias. There the pairs' full
+    # small-signal gm leaves the port with a net negative conductance and no resonance,
+    # so their transfer to the port is not the tank's. The windings' noise is referred
+    # to the port through the passive tank instead.
+    ratio = winding_ratio(folder, band, f0)
+    winding = winding_noise(folder, band, peak_hz)
+    current = ratio * winding
+    return {
+        "noise_factor": current * resistance / (4 * BOLTZMANN * kelvin),
+        "signal": swing ** 2 / 2 / resistance,
+        "quality": quality,
+        "resistance": resistance,
+        "winding_resistance": 4 * BOLTZMANN * kelvin / winding,
+        "winding_ratio": ratio,
+    }
 
 
 # TAIL NOISE
@@ -99,17 +145,13 @@ def band_estimate(folder, params, band, code, kelvin, supply_line):
     tail = float(model_fit.tail_current(params, code))
     f0 = model_fit.tank_frequency(params, band, tail)
     push = model_fit.pushing_hz_per_a(params, band, tail)
-    resistance = model_fit.tank_resistance(params, band)
     swing = float(model_fit.settled_swing(params, band, tail))
-    signal = swing ** 2 / 2 / resistance
+    port = port_figures(folder, band, f0, swing, kelvin)
 
-    factor = noise_factor(folder, band, f0)
-    z0, passive_q = characteristic_impedance(folder, band)
-    loaded_q = resistance / z0
     freq, columns = measure.read_wrdata(folder / f"tail_b{band}.txt", ["onoise_spectrum"])
     tail_noise = np.exp(np.interp(np.log(OFFSETS), np.log(freq), np.log(columns["onoise_spectrum"])))
 
-    leeson = leeson_dbc(OFFSETS, f0, loaded_q, factor, signal, kelvin)
+    leeson = leeson_dbc(OFFSETS, f0, port["quality"], port["noise_factor"], port["signal"], kelvin)
     fm = tail_post.fm_dbc(push, tail_noise, OFFSETS)
     total = power_sum_dbc(leeson, fm)
     np.savetxt(folder / f"pn_b{band}.txt", np.column_stack([OFFSETS, total, leeson, fm]),
@@ -121,8 +163,10 @@ def band_estimate(folder, params, band, code, kelvin, supply_line):
     return {
         f"pn_b{band}_dbc": float(total[at]), f"leeson_b{band}_dbc": float(leeson[at]),
         f"fm_b{band}_dbc": float(fm[at]), f"fom_b{band}_dbc": float(fom),
-        f"noise_factor_b{band}": factor, f"q_loaded_b{band}": loaded_q,
-        f"q_passive_b{band}": passive_q, f"signal_b{band}_mw": 1e3 * signal,
+        f"noise_factor_b{band}": port["noise_factor"], f"q_loaded_b{band}": port["quality"],
+        f"signal_b{band}_mw": 1e3 * port["signal"], f"r_port_b{band}_ohm": port["resistance"],
+        f"r_winding_b{band}_ohm": port["winding_resistance"],
+        f"winding_ratio_b{band}": port["winding_ratio"],
         f"code_b{band}": code, f"f0_b{band}_ghz": f0 / 1e9,
     }
 
@@ -148,7 +192,8 @@ def main():
         codes[band] = int(run["code"])
 
     core = command.bench_deck("noise_core.spice", macro, control=core_control(codes))
-    outputs = [f"{kind}_b{band}.txt" for band in BANDS for kind in ("noise_all", "noise_rest", "tank")]
+    kinds = ("noise_all", "noise_rest", "tank", "tank_noise_all", "tank_noise_rest")
+    outputs = [f"{kind}_b{band}.txt" for band in BANDS for kind in kinds]
     command.run_ngspice(folder, "noise_core", core, outputs)
     tail = command.bench_deck("tail.spice", macro, {"done": 1}, control=tail_control(codes))
     command.run_ngspice(folder, "noise_tail", tail, [f"tail_b{band}.txt" for band in BANDS])

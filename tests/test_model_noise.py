@@ -1,4 +1,5 @@
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -130,41 +131,163 @@ def write_table(path, name, x, y):
     path.write_text(f" frequency {name}\n" + "".join(f" {a:.9e} {b:.9e}\n" for a, b in zip(x, y)))
 
 
-def test_noise_factor_from_two_spectra(tmp_path):
+def test_winding_ratio_from_two_spectra(tmp_path):
     freq = np.linspace(3.4e9, 4.8e9, 241)
     write_table(tmp_path / "noise_all_b7.txt", "onoise_spectrum", freq, np.sqrt(3.0) * np.ones_like(freq) * 1e-9)
     write_table(tmp_path / "noise_rest_b7.txt", "onoise_spectrum", freq, np.sqrt(2.0) * np.ones_like(freq) * 1e-9)
-    assert noise.noise_factor(tmp_path, 7, 4.2e9) == pytest.approx(3.0, rel=1e-6)
+    assert noise.winding_ratio(tmp_path, 7, 4.2e9) == pytest.approx(3.0, rel=1e-6)
     with pytest.raises(measure.MeasureError):
-        noise.noise_factor(tmp_path, 7, 5.0e9)
+        noise.winding_ratio(tmp_path, 7, 5.0e9)
 
 
-def test_noise_factor_fails_on_a_silent_inductor(tmp_path):
+def test_winding_ratio_fails_on_silent_windings(tmp_path):
     freq = np.linspace(3.4e9, 4.8e9, 241)
     write_table(tmp_path / "noise_all_b0.txt", "onoise_spectrum", freq, np.ones_like(freq) * 1e-9)
     write_table(tmp_path / "noise_rest_b0.txt", "onoise_spectrum", freq, np.ones_like(freq) * 1e-9)
     with pytest.raises(measure.MeasureError):
-        noise.noise_factor(tmp_path, 0, 4.0e9)
+        noise.winding_ratio(tmp_path, 0, 4.0e9)
 
 
-def test_characteristic_impedance_of_a_parallel_rlc(tmp_path):
+def test_winding_noise_missing_or_silent_fails(tmp_path):
+    freq = np.linspace(3.4e9, 4.8e9, 241)
+    write_table(tmp_path / "tank_noise_all_b7.txt", "inoise_spectrum", freq, np.ones_like(freq) * 5e-12)
+    with pytest.raises(measure.MeasureError):
+        noise.winding_noise(tmp_path, 7, 4.2e9)
+    write_table(tmp_path / "tank_noise_rest_b7.txt", "inoise_spectrum", freq, np.ones_like(freq) * 5e-12)
+    with pytest.raises(measure.MeasureError):
+        noise.winding_noise(tmp_path, 7, 4.2e9)
+
+
+def rlc_impedance(freq, resistance, inductance, capacitance):
+    omega = 2 * math.pi * freq
+    return np.abs(1 / (1 / resistance + 1j * omega * capacitance + 1 / (1j * omega * inductance)))
+
+
+def test_port_tank_of_a_parallel_rlc(tmp_path):
     resistance, inductance, f0 = 200.0, 1e-9, 4e9
     capacitance = 1 / ((2 * math.pi * f0) ** 2 * inductance)
     freq = np.linspace(2.5e9, 6e9, 3501)
-    omega = 2 * math.pi * freq
-    z = np.abs(1 / (1 / resistance + 1j * omega * capacitance + 1 / (1j * omega * inductance)))
-    write_table(tmp_path / "tank_b7.txt", "z", freq, z)
-    z0, quality = noise.characteristic_impedance(tmp_path, 7)
-    assert z0 == pytest.approx(math.sqrt(inductance / capacitance), rel=0.01)
+    write_table(tmp_path / "tank_b7.txt", "z", freq, rlc_impedance(freq, resistance, inductance, capacitance))
+    peak, peak_resistance, quality = noise.port_tank(tmp_path, 7)
+    assert peak == pytest.approx(f0, rel=1e-3)
+    assert peak_resistance == pytest.approx(resistance, rel=1e-3)
     assert quality == pytest.approx(resistance / math.sqrt(inductance / capacitance), rel=0.01)
 
 
 def test_tank_file_missing_or_garbled_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
-        noise.characteristic_impedance(tmp_path, 0)
+        noise.port_tank(tmp_path, 0)
     (tmp_path / "tank_b0.txt").write_text(" frequency z\n 1e9 abc\n")
     with pytest.raises(measure.MeasureError):
-        noise.characteristic_impedance(tmp_path, 0)
+        noise.port_tank(tmp_path, 0)
+
+
+# LEESON ON A SINGLE TANK
+# A parallel RLC whose R is the windings' loss, with its thermal noise current at the port
+# and, in the oscillator runs, an excess noise of known factor
+
+KELVIN = 300.15
+SWING = 0.6
+
+
+def textbook_dbc(factor, resistance, inductance, capacitance, offset=1e6):
+    f0 = 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
+    quality = resistance / math.sqrt(inductance / capacitance)
+    signal = SWING ** 2 / 2 / resistance
+    shaped = 1 + (f0 / (2 * quality * offset)) ** 2
+    return 10 * math.log10(2 * factor * noise.BOLTZMANN * KELVIN / signal * shaped)
+
+
+def far_out_dbc(noise_a2, capacitance, offset=1e6):
+    return 10 * math.log10(noise_a2 / (SWING ** 2 * (4 * math.pi * offset * capacitance) ** 2))
+
+
+def single_tank(folder, resistance, inductance, capacitance, factor):
+    """The five files of one band, as the noise deck would write them for the tank."""
+    freq = np.linspace(2.5e9, 6e9, 3501)
+    write_table(folder / "tank_b7.txt", "z", freq, rlc_impedance(freq, resistance, inductance, capacitance))
+    sweep = np.linspace(3.4e9, 4.8e9, 241)
+    thermal = math.sqrt(4 * noise.BOLTZMANN * KELVIN / resistance)
+    write_table(folder / "tank_noise_all_b7.txt", "inoise_spectrum", sweep, np.full_like(sweep, thermal))
+    write_table(folder / "tank_noise_rest_b7.txt", "inoise_spectrum", sweep, np.zeros_like(sweep))
+    write_table(folder / "noise_all_b7.txt", "onoise_spectrum", sweep, np.full_like(sweep, math.sqrt(factor) * 1e-9))
+    write_table(folder / "noise_rest_b7.txt", "onoise_spectrum", sweep,
+                np.full_like(sweep, math.sqrt(factor - 1) * 1e-9))
+
+
+@pytest.mark.parametrize("resistance", [200.0, 400.0])
+@pytest.mark.parametrize("factor", [1.0, 3.0])
+def test_leeson_of_a_single_tank(tmp_path, resistance, factor):
+    inductance, capacitance = 1e-9, 1.5e-12
+    f0 = 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
+    single_tank(tmp_path, resistance, inductance, capacitance, factor)
+    port = noise.port_figures(tmp_path, 7, f0, SWING, KELVIN)
+    assert port["noise_factor"] == pytest.approx(factor, rel=0.01)
+    assert port["signal"] == pytest.approx(SWING ** 2 / 2 / resistance, rel=0.01)
+    assert port["quality"] == pytest.approx(resistance / math.sqrt(inductance / capacitance), rel=0.01)
+
+    estimate = noise.leeson_dbc(1e6, f0, port["quality"], port["noise_factor"], port["signal"], KELVIN)
+    assert estimate == pytest.approx(textbook_dbc(factor, resistance, inductance, capacitance), abs=0.05)
+    noise_a2 = factor * 4 * noise.BOLTZMANN * KELVIN / resistance
+    assert estimate == pytest.approx(far_out_dbc(noise_a2, capacitance), abs=0.05)
+
+
+def test_leeson_of_a_single_tank_sees_a_doubled_resistance(tmp_path):
+    inductance, capacitance = 1e-9, 1.5e-12
+    f0 = 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
+    single_tank(tmp_path, 400.0, inductance, capacitance, 1.0)
+    port = noise.port_figures(tmp_path, 7, f0, SWING, KELVIN)
+    estimate = noise.leeson_dbc(1e6, f0, port["quality"], port["noise_factor"], port["signal"], KELVIN)
+    assert estimate == pytest.approx(textbook_dbc(1.0, 400.0, inductance, capacitance), abs=0.05)
+    assert abs(estimate - textbook_dbc(1.0, 200.0, inductance, capacitance)) > 2.5
+
+
+DECK = """parallel RLC tank at one port
+.param rt={resistance}
+iprobe p 0 dc 0 ac 1
+rt p 0 {{rt}}
+lt p 0 {inductance}
+ct p 0 {capacitance}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+noise v(p) iprobe lin 241 3.4g 4.8g
+setplot noise1
+wrdata noise_all_b7.txt onoise_spectrum
+ac lin 3501 2.5g 6g
+let z = mag(v(p))
+wrdata tank_b7.txt z
+noise v(p) iprobe lin 241 3.4g 4.8g
+setplot noise3
+wrdata tank_noise_all_b7.txt inoise_spectrum
+alter @rt[noisy] = 0
+noise v(p) iprobe lin 241 3.4g 4.8g
+setplot noise5
+wrdata noise_rest_b7.txt onoise_spectrum
+wrdata tank_noise_rest_b7.txt inoise_spectrum
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("resistance", [200.0, 400.0])
+def test_leeson_of_a_single_tank_in_ngspice(tmp_path, resistance):
+    inductance, capacitance = 1e-9, 1.5e-12
+    f0 = 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
+    deck = DECK.format(resistance=resistance, inductance=inductance, capacitance=capacitance)
+    (tmp_path / "tank.spice").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "-o", "tank.log", "tank.spice"], cwd=tmp_path,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, (tmp_path / "tank.log").read_text()[-2000:]
+
+    # ngspice runs at 27 C by default, and with rt silent every spectrum is zero
+    port = noise.port_figures(tmp_path, 7, f0, SWING, KELVIN)
+    assert port["noise_factor"] == pytest.approx(1.0, rel=0.01)
+    assert port["resistance"] == pytest.approx(resistance, rel=0.01)
+    estimate = noise.leeson_dbc(1e6, f0, port["quality"], port["noise_factor"], port["signal"], KELVIN)
+    assert estimate == pytest.approx(textbook_dbc(1.0, resistance, inductance, capacitance), abs=0.05)
 
 
 @pytest.mark.parametrize("order", [(0, 7), (7, 0)])
