@@ -24,40 +24,53 @@ def logic_level(signal, vdd):
     return int(level > vdd / 2)
 
 
-def first_fire_unsettled_pct(time, hold, clk, cmp_en, det_rst, start, vdd, spacing=5e-9):
-    """Share of the first trial's acquisition step still missing when the comparator decides.
+def firing_unsettled_pct(time, hold, clk, det_rst, enable, vdd):
+    """Share of a trial's acquisition step still missing when the comparator decides.
 
     The comparator decides on the first clk edge inside cmp_en, and its kickback moves hold
-    at once, so every reading is taken before that edge: hold averaged over the last
-    nanosecond before the edge and before the two instants one and two spacings earlier.
-    The settled level is the exponential through those three readings; the step runs from
-    the end of the detector reset to that level.
+    at once, so every reading is taken before that edge. Each reading is hold averaged over
+    one whole clk period, because the clock couples a ripple onto hold that differs between
+    its high and low phases. The three readings end at the deciding edge and one and two
+    periods before it; the settled level is the exponential through them, and the step runs
+    from the end of the trial's detector reset to that level.
     """
-    enable = measure.first_crossing(time, cmp_en, vdd / 2, after=start)
+    edges = measure.crossings(time, clk, vdd / 2)
+    if len(edges) < 3:
+        raise measure.MeasureError("fewer than three clk edges")
+    period = float(np.median(np.diff(edges)))
     decide = measure.first_crossing(time, clk, vdd / 2, after=enable) - 0.1e-9
     released = crossings_before(time, det_rst, vdd / 2, enable)
-    if decide - 2 * spacing - 1e-9 < released:
-        raise measure.MeasureError("the first firing comes too soon after the detector reset to judge it")
+    if decide - 3 * period < released - 0.5e-9:
+        raise measure.MeasureError("a firing comes too soon after its detector reset to judge it")
 
     def mean_before(moment):
-        return float(np.mean(measure.window(time, hold, moment - 1e-9, moment)[1]))
+        return float(np.mean(measure.window(time, hold, moment - period, moment)[1]))
 
-    early, middle, last = (mean_before(decide - k * spacing) for k in (2, 1, 0))
+    early, middle, last = (mean_before(decide - k * period) for k in (2, 1, 0))
     change, previous = last - middle, middle - early
     ratio = change / previous if previous != 0 else 0.0
     # a hold that no longer falls towards a level still owes at least its last change
     remaining = change * ratio / (1 - ratio) if 0 <= ratio < 1 else abs(change)
     step = last + remaining - float(np.interp(released, time, hold))
     if abs(step) < 1e-6:
-        raise measure.MeasureError("hold did not move during the first trial")
+        raise measure.MeasureError("hold did not move during a trial")
     return 100.0 * abs(remaining / step)
+
+
+def trials_unsettled_pct(time, hold, clk, cmp_en, det_rst, start, stop, vdd):
+    """The unsettled share of every firing of the search, in order."""
+    firings = measure.crossings(time, cmp_en, vdd / 2)
+    firings = firings[(firings > start) & (firings < stop)]
+    if len(firings) == 0:
+        raise measure.MeasureError("the comparator never fired during the search")
+    return [firing_unsettled_pct(time, hold, clk, det_rst, float(enable), vdd) for enable in firings]
 
 
 def crossings_before(time, signal, level, moment):
     falls = measure.crossings(time, signal, level, rising=False)
     falls = falls[falls < moment]
     if len(falls) == 0:
-        raise measure.MeasureError("no detector reset before the first firing")
+        raise measure.MeasureError("no detector reset before a firing")
     return float(falls[-1])
 
 
@@ -85,8 +98,11 @@ def calib_figures(time, v):
         figures["f_ghz"] = measure.frequency(time, lo, *window) / 1e9
     # a failed search need not have moved the detector at all (no ibias, say)
     if done and not figures["fail"]:
-        figures["first_fire_unsettled_pct"] = first_fire_unsettled_pct(
-            time, v["v(xlo.xana.hold)"], v["v(clk)"], v["v(xlo.cmp_en)"], v["v(xlo.det_rst)"], start, vdd)
+        shares = trials_unsettled_pct(time, v["v(xlo.xana.hold)"], v["v(clk)"], v["v(xlo.cmp_en)"],
+                                      v["v(xlo.det_rst)"], start, stop, vdd)
+        figures["first_fire_unsettled_pct"] = shares[0]
+        figures["trial_unsettled_pct"] = max(shares)
+        figures["worst_trial"] = 1 + shares.index(max(shares))
     return figures
 
 

@@ -75,9 +75,10 @@ xs0b tail_b g0 n0b vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd
 xd0b dump d0 n0b vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * DUMP SWITCH
-* carries up to 31 units (3.1 mA) to vdd with under 50 mV at slow
-* written as the five 4 um fingers it is drawn with
-xdump dump en_off vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Carries up to 31 units (3.1 mA) to vdd. It must hold the dump node well above the tail
+* node, or the dumped units fall into triode and every code change kicks the gate line.
+* Written as the twelve 4 um fingers it is drawn with.
+xdump dump en_off vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * SWITCH DRIVERS
 * A bit's tail switches take code and osc_en, its dump switches the inverted code alone:

@@ -17,10 +17,13 @@ module lo_cal (
 );
 
   // Cycles from setting a trial code to registering its decision, less one
-  localparam logic [2:0] FIRST_WAIT = 3'd7;  // oscillator start-up included
-  localparam logic [2:0] TRIAL_WAIT = 3'd4;
-  localparam logic [2:0] RESET_AT   = 3'd4;  // det_rst is high while count is here
-  localparam logic [2:0] FIRE_AT    = 3'd1;  // cmp_en covers the high phase that follows
+  localparam logic [3:0] FIRST_WAIT = 4'd10;  // oscillator start-up included
+  localparam logic [3:0] TRIAL_WAIT = 4'd5;
+  // det_rst is high while count is here, which is the first cycle of a later trial.
+  // Hold returns to a lower level slowly (C n Vt / I of the sink), so the wait after
+  // the reset, not before it, is what a trial needs.
+  localparam logic [3:0] RESET_AT   = 4'd5;
+  localparam logic [3:0] FIRE_AT    = 4'd1;  // cmp_en covers the high phase that follows
 
   typedef enum logic [1:0] {
     IDLE,
@@ -79,7 +82,7 @@ module lo_cal (
 
   // SEARCH STATE
   state_t     state, state_next;
-  logic [2:0] count, count_next;        // cycles left in the trial
+  logic [3:0] count, count_next;        // cycles left in the trial
   logic [2:0] weight, weight_next;      // bit under test
   logic       confirm, confirm_next;    // sixth test at code 31
   logic [4:0] result, result_next;

@@ -18,12 +18,12 @@ NS = 1e-9
 
 # Plain searches: window start, band, threshold, code, fail, cycles from en to done
 SEARCHES = {
-    "plain": (0, 3, 16, 16, 0, 32),
-    "lsb": (500, 0, 1, 1, 0, 32),
-    "zero": (1000, 7, 0, 0, 1, 32),
-    "never": (1500, 6, 32, 31, 1, 37),
-    "top": (2000, 1, 31, 31, 0, 37),
-    "below": (2500, 2, 15, 15, 0, 32),
+    "plain": (0, 3, 16, 16, 0, 39),
+    "lsb": (500, 0, 1, 1, 0, 39),
+    "zero": (1000, 7, 0, 0, 1, 39),
+    "never": (1500, 6, 32, 31, 1, 45),
+    "top": (2000, 1, 31, 31, 0, 45),
+    "below": (2500, 2, 15, 15, 0, 39),
 }
 
 # ngspice goes on after these, so the log is read for them
@@ -125,7 +125,7 @@ class Wave:
 @pytest.mark.parametrize("name", SEARCHES)
 def test_search(wave, name):
     start, band, threshold, code, fail, cycles = SEARCHES[name]
-    begin, end = start * NS, (start + 480) * NS
+    begin, end = start * NS, (start + 490) * NS
     en_rise = wave.crossings("en", True, begin, end)[0]
     done = wave.done_after(begin, end)
     settled = done + 5 * NS
@@ -147,8 +147,8 @@ def test_code_changes_only_before_done(wave):
     start = SEARCHES["plain"][0] * NS
     done = wave.done_after(start, start + 480 * NS)
     for bit in range(5):
-        assert len(wave.crossings(f"code{bit}", True, done - 9 * NS, done + 100 * NS)) == 0
-        assert len(wave.crossings(f"code{bit}", False, done - 9 * NS, done + 100 * NS)) == 0
+        assert len(wave.crossings(f"code{bit}", True, done - 9 * NS, done + 60 * NS)) == 0
+        assert len(wave.crossings(f"code{bit}", False, done - 9 * NS, done + 60 * NS)) == 0
 
 
 # GATING AND CLOCKING
@@ -159,7 +159,7 @@ def test_osc_en_follows_pins(wave):
         delay = osc_rises[osc_rises > time][0] - time
         assert delay < 10 * NS
     rst_fall = wave.crossings("rst_n", False, 4400 * NS, 4500 * NS)[0]
-    osc_fall = wave.crossings("osc_en", False, rst_fall, 4500 * NS)[0]
+    osc_fall = wave.crossings("osc_en", False, rst_fall, 4510 * NS)[0]
     assert osc_fall - rst_fall < 10 * NS
 
 
@@ -175,9 +175,9 @@ def test_cmp_en_covers_one_high_phase(wave):
         # cmp_en moves only while clk is low
         assert not wave.high("clk", up) and not wave.high("clk", down)
         assert len(clk_rises[(clk_rises > up) & (clk_rises < down)]) == 1
-    # firings cut by en (3205 and 3855 ns) and by rst_n (4455 ns)
+    # firings cut by en (3185 and 3885 ns) and by rst_n (4485 ns)
     cut = [down for down in falls if not (wave.high("rst_n", down) and wave.high("en", down))]
-    assert np.allclose(np.array(cut) / NS, [3205.1, 3855.1, 4455.1], atol=1)
+    assert np.allclose(np.array(cut) / NS, [3185.1, 3885.1, 4485.1], atol=1)
 
 
 def test_no_unknown_outputs(wave):
@@ -204,19 +204,19 @@ def test_en_dropped_mid_search(wave):
     # a new rising en searches from the beginning
     en_rise = wave.crossings("en", True, 3250 * NS, 3300 * NS)[0]
     done = wave.done_after(3250 * NS, 3680 * NS)
-    assert wave.cycles(en_rise, done) == 32
+    assert wave.cycles(en_rise, done) == 39
     assert wave.code(done + 5 * NS) == 16
 
 
 def test_en_dropped_for_one_cycle(wave):
-    en_rise = wave.crossings("en", True, 3860 * NS, 3870 * NS)[0]
-    done = wave.done_after(3700 * NS, 4280 * NS)
-    assert wave.cycles(en_rise, done) == 32
+    en_rise = wave.crossings("en", True, 3890 * NS, 3900 * NS)[0]
+    done = wave.done_after(3700 * NS, 4295 * NS)
+    assert wave.cycles(en_rise, done) == 39
     assert wave.code(done + 5 * NS) == 7
 
 
 def test_reset_mid_search(wave):
-    held = 4470 * NS
+    held = 4495 * NS
     assert not wave.high("rst_n", held)
     assert wave.high("en", held)
     assert wave.code(held) == 0
@@ -225,18 +225,18 @@ def test_reset_mid_search(wave):
         assert not wave.high(node, held), node
 
     # the en synchroniser was cleared too, so the first trial waits for it
-    rst_rise = wave.crossings("rst_n", True, 4460 * NS, 4480 * NS)[0]
-    first_trial = wave.crossings("code0", True, rst_rise, 4880 * NS)[0]
+    rst_rise = wave.crossings("rst_n", True, 4500 * NS, 4510 * NS)[0]
+    first_trial = wave.crossings("code0", True, rst_rise, 4910 * NS)[0]
     assert wave.cycles(rst_rise, first_trial) == 3
 
-    done = wave.done_after(4300 * NS, 4880 * NS)
-    assert wave.cycles(rst_rise, done) == 32
+    done = wave.done_after(4300 * NS, 4910 * NS)
+    assert wave.cycles(rst_rise, done) == 39
     assert wave.code(done + 5 * NS) == 16
     assert wave.therm(done + 5 * NS) == therm_of(3)
 
 
 def test_band_change_after_done(wave):
-    first = wave.done_after(4900 * NS, 5300 * NS)
+    first = wave.done_after(4900 * NS, 5348 * NS)
     assert wave.code(first + 5 * NS) == 16
     assert wave.therm(first + 5 * NS) == therm_of(3)
 
@@ -246,15 +246,15 @@ def test_band_change_after_done(wave):
     assert wave.therm(done_fall + 5 * NS) == therm_of(5)
 
     # the new band's threshold (9) tells a fresh search from a stale code
-    second = wave.done_after(5340 * NS, 5730 * NS)
-    assert wave.cycles(change, second) == 32
+    second = wave.done_after(5340 * NS, 5745 * NS)
+    assert wave.cycles(change, second) == 39
     assert wave.code(second + 5 * NS) == 9
 
 
 def test_band_change_mid_search(wave):
     change = wave.crossings("band2", False, 5850 * NS, 5950 * NS)[0]
-    done = wave.done_after(5750 * NS, 6280 * NS)
-    assert wave.cycles(change, done) == 32
+    done = wave.done_after(5750 * NS, 6295 * NS)
+    assert wave.cycles(change, done) == 39
     assert wave.code(done + 5 * NS) == 12
     assert wave.therm(done + 5 * NS) == therm_of(2)
 
@@ -270,7 +270,7 @@ def test_en_pulse_between_clock_edges(wave):
         assert not wave.high(node, low), node
 
     # the search starts again from the first trial, and ends at the threshold
-    done = wave.done_after(en_rise, 6780 * NS)
+    done = wave.done_after(en_rise, 6795 * NS)
     assert len(wave.crossings("done", True, 6300 * NS, en_rise)) == 0
-    assert wave.cycles(en_rise, done) == 32
+    assert wave.cycles(en_rise, done) == 39
     assert wave.code(done + 5 * NS) == 20

@@ -228,51 +228,98 @@ def test_calib_logic_level_refuses_a_middle_level():
 
 
 def first_trial(tau=5e-9, kick=0.02):
-    """A first trial: det_rst 20 to 30 ns, cmp_en 45 to 55 ns, clk edges every 10 ns at 0.05.
+    """A first trial: det_rst 20 to 30 ns, cmp_en 65 to 75 ns, clk edges every 10 ns at 0.05.
 
     hold recovers from 0.1 V towards 0.3 V with the time constant tau after the reset,
-    and the comparator's kickback lifts it by kick from the deciding edge at 50.05 ns on.
+    and the comparator's kickback lifts it by kick from the deciding edge at 70.05 ns on.
     """
-    time = np.arange(0, 80e-9, 0.05e-9)
+    time = np.arange(0, 100e-9, 0.05e-9)
     clk = np.where((time % 10e-9) < 5e-9, 1.8, 0.0)
     det_rst = np.where((time >= 20e-9) & (time < 30e-9), 1.8, 0.0)
-    cmp_en = np.where((time >= 45e-9) & (time < 55e-9), 1.8, 0.0)
+    cmp_en = np.where((time >= 65e-9) & (time < 75e-9), 1.8, 0.0)
     hold = np.where(time < 30e-9, 0.1, 0.3 - 0.2 * np.exp(-(time - 30e-9) / tau))
-    hold = hold + np.where(time > 50.05e-9, kick, 0.0)
+    hold = hold + np.where(time > 70.05e-9, kick, 0.0)
     return time, hold, clk, cmp_en, det_rst
 
 
-def missing_at_decision(tau):
-    """Missing share half a nanosecond before the deciding edge, where the last reading's mean lies."""
-    return 100.0 * np.exp(-(50.05e-9 - 0.6e-9 - 30e-9) / tau)
+def two_trials(first_tau, second_tau):
+    """The first trial above, then a second one 60 ns later that recovers with its own tau."""
+    time = np.arange(0, 160e-9, 0.05e-9)
+    clk = np.where((time % 10e-9) < 5e-9, 1.8, 0.0)
+    det_rst = np.where(((time >= 20e-9) & (time < 30e-9)) | ((time >= 80e-9) & (time < 90e-9)), 1.8, 0.0)
+    cmp_en = np.where(((time >= 65e-9) & (time < 75e-9)) | ((time >= 125e-9) & (time < 135e-9)), 1.8, 0.0)
+    first = np.where(time < 30e-9, 0.1, 0.3 - 0.2 * np.exp(-(time - 30e-9) / first_tau))
+    reset = first - (time - 80e-9) / 10e-9 * (first - 0.15)
+    second = 0.35 - 0.2 * np.exp(-(time - 90e-9) / second_tau)
+    hold = np.select([time < 80e-9, time < 90e-9], [first, reset], second)
+    return time, hold, clk, cmp_en, det_rst
 
 
-def test_first_fire_unsettled_of_a_known_recovery():
+def missing_at_decision(tau, wait=40e-9 - 0.1e-9, period=10e-9):
+    """Missing share of the last period's mean before the deciding edge, wait after the reset."""
+    return 100.0 * np.exp(-(wait - period) / tau) * tau / period * (1 - np.exp(-period / tau))
+
+
+def first_share(time, hold, clk, cmp_en, det_rst):
+    return calib_post.trials_unsettled_pct(time, hold, clk, cmp_en, det_rst, 0.0, time[-1], 1.8)[0]
+
+
+def test_firing_unsettled_of_a_known_recovery():
     for tau in (4e-9, 8e-9):
-        time, hold, clk, cmp_en, det_rst = first_trial(tau)
-        share = calib_post.first_fire_unsettled_pct(time, hold, clk, cmp_en, det_rst, 0.0, 1.8)
+        share = first_share(*first_trial(tau))
         assert share == pytest.approx(missing_at_decision(tau), rel=0.05)
     assert missing_at_decision(8e-9) > 2 * missing_at_decision(4e-9)
 
 
-def test_first_fire_ignores_the_kickback_after_the_decision():
-    time, hold, clk, cmp_en, det_rst = first_trial(8e-9, kick=0.0)
-    quiet = calib_post.first_fire_unsettled_pct(time, hold, clk, cmp_en, det_rst, 0.0, 1.8)
-    time, hold, clk, cmp_en, det_rst = first_trial(8e-9, kick=0.05)
-    kicked = calib_post.first_fire_unsettled_pct(time, hold, clk, cmp_en, det_rst, 0.0, 1.8)
+def test_firing_ignores_the_kickback_after_the_decision():
+    quiet = first_share(*first_trial(8e-9, kick=0.0))
+    kicked = first_share(*first_trial(8e-9, kick=0.05))
     assert kicked == pytest.approx(quiet, rel=1e-6)
 
 
-def test_first_fire_of_a_falling_hold_is_a_magnitude():
+def test_firing_of_a_falling_hold_is_a_magnitude():
     time, hold, clk, cmp_en, det_rst = first_trial(8e-9, kick=0.0)
-    share = calib_post.first_fire_unsettled_pct(time, 0.4 - hold, clk, cmp_en, det_rst, 0.0, 1.8)
+    share = first_share(time, 0.4 - hold, clk, cmp_en, det_rst)
     assert share == pytest.approx(missing_at_decision(8e-9), rel=0.1)
 
 
-def test_first_fire_without_reset_fails():
+def test_firing_ignores_a_ripple_locked_to_the_clock():
+    time, hold, clk, cmp_en, det_rst = first_trial(6e-9, kick=0.0)
+    rippled = hold + np.where(clk > 0.9, 0.004, 0.0)
+    share = first_share(time, rippled, clk, cmp_en, det_rst)
+    assert share == pytest.approx(missing_at_decision(6e-9), rel=0.05)
+
+
+def test_firing_too_soon_after_its_reset_fails():
+    time, hold, clk, cmp_en, det_rst = first_trial()
+    late_reset = np.where((time >= 40e-9) & (time < 50e-9), 1.8, 0.0)
+    with pytest.raises(measure.MeasureError):
+        first_share(time, hold, clk, cmp_en, late_reset)
+
+
+def test_every_firing_is_judged_in_order():
+    for first_tau, second_tau in ((4e-9, 8e-9), (8e-9, 4e-9)):
+        shares = calib_post.trials_unsettled_pct(*two_trials(first_tau, second_tau), 0.0, 160e-9, 1.8)
+        assert len(shares) == 2
+        assert shares[0] == pytest.approx(missing_at_decision(first_tau), rel=0.05)
+        assert shares[1] == pytest.approx(missing_at_decision(second_tau), rel=0.05)
+
+
+def test_firings_after_the_search_are_left_out():
+    shares = calib_post.trials_unsettled_pct(*two_trials(4e-9, 8e-9), 0.0, 100e-9, 1.8)
+    assert len(shares) == 1
+
+
+def test_firing_without_reset_fails():
     time, hold, clk, cmp_en, det_rst = first_trial()
     with pytest.raises(measure.MeasureError):
-        calib_post.first_fire_unsettled_pct(time, hold, clk, cmp_en, np.zeros_like(time), 0.0, 1.8)
+        first_share(time, hold, clk, cmp_en, np.zeros_like(time))
+
+
+def test_search_without_firing_fails():
+    time, hold, clk, cmp_en, det_rst = first_trial()
+    with pytest.raises(measure.MeasureError):
+        first_share(time, hold, clk, np.zeros_like(time), det_rst)
 
 
 def write_spectrum(path, frequencies, densities):

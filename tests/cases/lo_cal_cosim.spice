@@ -7,11 +7,11 @@ lo_cal co-simulation through d_cosim with a comparator stand-in
 
 * SCHEDULE
 * 0 to 3000 ns: six plain searches of 500 ns each (plain to below).
-* 3000 ns: en dropped at 3205 ns mid-search and raised again at 3255 ns.
-* 3700 ns: en low for one clk cycle at 3855 ns.
-* 4300 ns: rst_n low from 4455 to 4475 ns with en held high.
+* 3000 ns: en dropped at 3185 ns mid-search and raised again at 3255 ns.
+* 3700 ns: en low for one clk cycle at 3885 ns.
+* 4300 ns: rst_n low from 4485 to 4505 ns with en held high.
 * 4900 ns: band 3 to 5 at 5350 ns, after done, with a new threshold.
-* 5750 ns: band 5 to 2 at 5905 ns, mid-search, with a new threshold.
+* 5750 ns: band 5 to 2 at 5865 ns, mid-search, with a new threshold.
 * 6300 ns: en low for 6 ns between two clk edges mid-search (6396.1 to 6402.1 ns).
 
 * THRESHOLDS
@@ -32,33 +32,33 @@ rclk clk_src clk 50
 * STATIC PINS
 * en rises 0.1 ns after a clk edge in every window.
 ven en_src 0 pwl(0 0
-+ 55.1n 0 55.2n {vdd} 480n {vdd} 480.1n 0
-+ 555.1n 0 555.2n {vdd} 980n {vdd} 980.1n 0
-+ 1055.1n 0 1055.2n {vdd} 1480n {vdd} 1480.1n 0
-+ 1555.1n 0 1555.2n {vdd} 1980n {vdd} 1980.1n 0
-+ 2055.1n 0 2055.2n {vdd} 2480n {vdd} 2480.1n 0
-+ 2555.1n 0 2555.2n {vdd} 2980n {vdd} 2980.1n 0
-+ 3055.1n 0 3055.2n {vdd} 3205.1n {vdd} 3205.2n 0 3255.1n 0 3255.2n {vdd} 3680n {vdd} 3680.1n 0
-+ 3755.1n 0 3755.2n {vdd} 3855.1n {vdd} 3855.2n 0 3865.1n 0 3865.2n {vdd} 4280n {vdd} 4280.1n 0
-+ 4355.1n 0 4355.2n {vdd} 4880n {vdd} 4880.1n 0
-+ 4955.1n 0 4955.2n {vdd} 5730n {vdd} 5730.1n 0
-+ 5805.1n 0 5805.2n {vdd} 6280n {vdd} 6280.1n 0
-+ 6305.1n 0 6305.2n {vdd} 6396.1n {vdd} 6396.2n 0 6402.1n 0 6402.2n {vdd} 6780n {vdd} 6780.1n 0)
++ 25.1n 0 25.2n {vdd} 495n {vdd} 495.1n 0
++ 525.1n 0 525.2n {vdd} 995n {vdd} 995.1n 0
++ 1025.1n 0 1025.2n {vdd} 1495n {vdd} 1495.1n 0
++ 1525.1n 0 1525.2n {vdd} 1995n {vdd} 1995.1n 0
++ 2025.1n 0 2025.2n {vdd} 2495n {vdd} 2495.1n 0
++ 2525.1n 0 2525.2n {vdd} 2995n {vdd} 2995.1n 0
++ 3055.1n 0 3055.2n {vdd} 3185.1n {vdd} 3185.2n 0 3255.1n 0 3255.2n {vdd} 3680n {vdd} 3680.1n 0
++ 3755.1n 0 3755.2n {vdd} 3885.1n {vdd} 3885.2n 0 3895.1n 0 3895.2n {vdd} 4295n {vdd} 4295.1n 0
++ 4355.1n 0 4355.2n {vdd} 4910n {vdd} 4910.1n 0
++ 4925.1n 0 4925.2n {vdd} 5745n {vdd} 5745.1n 0
++ 5805.1n 0 5805.2n {vdd} 6295n {vdd} 6295.1n 0
++ 6305.1n 0 6305.2n {vdd} 6396.1n {vdd} 6396.2n 0 6402.1n 0 6402.2n {vdd} 6795n {vdd} 6795.1n 0)
 ren en_src en 1k
 
-vrst rst_src 0 pwl(0 0 20n 0 20.1n {vdd} 4455.1n {vdd} 4455.2n 0 4475.1n 0 4475.2n {vdd})
+vrst rst_src 0 pwl(0 0 20n 0 20.1n {vdd} 4485.1n {vdd} 4485.2n 0 4505.1n 0 4505.2n {vdd})
 rrst rst_src rst_n 1k
 
 * Bands by window: 3 0 7 6 1 2 4 4 3, 3 then 5, 5 then 2
 vband2 band2_src 0 pwl(0 0 1000n 0 1000.1n {vdd} 2000n {vdd} 2000.1n 0
-+ 3000n 0 3000.1n {vdd} 4300n {vdd} 4300.1n 0 5350.1n 0 5350.2n {vdd} 5905.1n {vdd} 5905.2n 0)
++ 3000n 0 3000.1n {vdd} 4300n {vdd} 4300.1n 0 5350.1n 0 5350.2n {vdd} 5865.1n {vdd} 5865.2n 0)
 rband2 band2_src band2 1k
 vband1 band1_src 0 pwl(0 {vdd} 500n {vdd} 500.1n 0 1000n 0 1000.1n {vdd} 2000n {vdd} 2000.1n 0
 + 2500n 0 2500.1n {vdd} 3000n {vdd} 3000.1n 0 4300n 0 4300.1n {vdd} 5350.1n {vdd} 5350.2n 0
-+ 5905.1n 0 5905.2n {vdd})
++ 5865.1n 0 5865.2n {vdd})
 rband1 band1_src band1 1k
 vband0 band0_src 0 pwl(0 {vdd} 500n {vdd} 500.1n 0 1000n 0 1000.1n {vdd} 1500n {vdd} 1500.1n 0
-+ 2000n 0 2000.1n {vdd} 2500n {vdd} 2500.1n 0 4300n 0 4300.1n {vdd} 5905.1n {vdd} 5905.2n 0)
++ 2000n 0 2000.1n {vdd} 2500n {vdd} 2500.1n 0 4300n 0 4300.1n {vdd} 5865.1n {vdd} 5865.2n 0)
 rband0 band0_src band0 1k
 
 * COMPARATOR STAND-IN
@@ -74,7 +74,7 @@ bcmp cmp_src 0 v={vdd} * u(
 + 2999.9n, {thr_below}, 3000n, {thr_abort}, 3699.9n, {thr_abort}, 3700n, {thr_glitch},
 + 4299.9n, {thr_glitch}, 4300n, {thr_reset}, 4899.9n, {thr_reset}, 4900n, {thr_before},
 + 5350.1n, {thr_before}, 5350.2n, {thr_after}, 5749.9n, {thr_after}, 5750n, {thr_first},
-+ 5905.1n, {thr_first}, 5905.2n, {thr_mid}, 6299.9n, {thr_mid}, 6300n, {thr_short},
++ 5865.1n, {thr_first}, 5865.2n, {thr_mid}, 6299.9n, {thr_mid}, 6300n, {thr_short},
 + 1, {thr_short}))
 rcmp cmp_src cmp 1k
 
