@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build rtl gmid layout extract run test pytest signoff bench bad-inputs \
+.PHONY: all build rtl gmid layout extract run test pytest signoff bench bad-inputs reference-range \
 	khalf xco-width crossings times picture logic flow plots clean
 
 all: build
@@ -64,6 +64,16 @@ bad-inputs: build
 	signoff sim $(CONFIG) calib --corner tt --samples 0 --at band=7 --at en_drop=150e-9 --at tlim=300e-9 --out build/bad/en_drop
 	signoff sim $(CONFIG) calib --corner tt --samples 0 --at band=7 --at ibias_dc=0 --at ibias_r=1e12 --out build/bad/no_ibias
 	signoff sim $(CONFIG) calib --corner tt --samples 0 --at band=0 --at kick=0 --out build/bad/no_kick
+
+# REFERENCE TOLERANCE
+# ibias 20% either side of 20 uA and vref 40 mV either side of vdd + 0.24 V, every
+# combination, at the three corners and both band ends
+REFERENCE_JOBS ?= $(JOBS)
+reference-range: build
+	mkdir -p build/sweeps
+	set -o pipefail; signoff sim $(CONFIG) calib --corner tt,slow,fast --samples 0 --at band=0,7 \
+		--at ibias_dc=16e-6,24e-6 --at vref_offset=0.20,0.28 -j $(REFERENCE_JOBS) \
+		--out build/sweeps/reference | tee build/sweeps/reference.log
 
 # SWEEPS OUTSIDE CI
 # Their results are recorded in the README, failures too.

@@ -7,7 +7,9 @@ real loads, the logic's sequences, the run time of the longest bench) and report
 that they could show. The plan was fixed before design started. A second reading of the plan
 and the specification later added the cases listed as S1 onwards. The first landing on
 transistors was then reviewed in the same way (D1 to D5), and so was the revised plan that
-answered it (P1 to P5).
+answered it (P1 to P5). The drawn core, the model and the datasheet were reviewed next (T1 to
+T6), and so was the plan for the fine tune, the trim and the band search (Q1 to Q5), whose
+rows name the tests that the work on those modes must add.
 
 The table keeps each finding, how bad it was, what was done, and the test or run of this project
 that covers it. Rows named in the "Covered by" column are rows of ``signoff run
@@ -172,7 +174,8 @@ signoff/bfo_lo.toml`` unless stated otherwise.
      - The figure itself was wrong: it took its end point after the firing and so counted the
        comparator's kickback step. Read before the deciding edge, the same waveform gives
        1.3%, so the first-wait count stayed at 7 (doc/notes).
-     - Project row first_fire_settling (at most 5%) at both band ends and every corner.
+     - Project row trial_settling (at most 5%, worst over every firing since T4) at both band
+       ends and every corner.
    * - P1
      - A bank-less BFO could run in its upper mode and still score.
      - Serious
@@ -206,3 +209,75 @@ signoff/bfo_lo.toml`` unless stated otherwise.
      - The core bench instantiates lo_analog around the extracted core, with the load stage,
        the detector followers and the tank wiring.
      - Row core_band_margin of signoff/bfo_core.toml at every corner.
+   * - T3
+     - The Leeson estimate took the signal power and the loaded Q from the model's r_top (209 Ohm
+       at typical, band 7), the slope of swing against total tail current, while F stood on the
+       windings' loss, so the estimate read 2 to 4 dB high.
+     - Serious for the figure
+     - F, the signal power and the loaded Q are referred to the LO port and to one resistance,
+       the passive tank's peak resistance there (353 Ohm at typical, band 7). .noise of the core
+       at its calibrated bias gives the port noise over the windings' share, and a .noise pair of
+       the passive tank gives that share's current at the port.
+     - Row phase_noise at every corner; tests/test_model_noise.py runs a single parallel RLC tank,
+       from written spectra and in ngspice, against the textbook Leeson value at 200 and 400 Ohm,
+       and fails on a factor of 2 in R.
+   * - T4
+     - Later trials fired with up to 6.2% of their acquisition step missing (slow, band 7),
+       while the row judged only the first trial.
+     - Serious
+     - The dump pfet was too weak, so dumped units sat in triode and every code change kicked the
+       gate line. It is now twelve fingers. Later trials reset the detector in their first cycle
+       and wait four cycles after it; the first trial is eleven cycles. A search takes 39 cycles,
+       45 with the sixth test. The figure reads hold over whole clk periods.
+     - Project row trial_settling, the worst over every firing, at both band ends and every
+       corner; row search_cycles; tests/test_measure.py (two trials in both orders, a clock
+       ripple, a reset too late).
+   * - T6
+     - With ibias 20% low the search at slow, band 0, ended in fail at code 31; vref 40 mV high
+       or ibias 10% low left one code of range.
+     - Serious
+     - The unit is 1.5 times larger (50 uA a side) and the floor 14 units, so the floor current
+       is unchanged and full scale rises from 52 to 67.5 of the old units. The datasheet states
+       ibias 16 to 24 uA and vref within 40 mV.
+     - make reference-range (every combination of ibias 16 and 24 uA and vref 40 mV either way,
+       three corners, bands 0 and 7), recorded in the README; project rows swing_reference and
+       reference_fail on its worst case in CI.
+   * - Q1
+     - One varactor cannot give 5.5% down and 2.5% up within 450 MHz/V at every band and corner.
+     - Serious
+     - A switched trim of four codes carries the corner spread; the varactor only bridges a band
+       step (2.5% each way, under 300 MHz/V).
+     - Not built yet (fine tune and trim, listed in signoff/pending). Its band bench will run
+       vtune in fine steps at bands 0 and 7 at every corner and print the reach each way and the
+       largest local gain as project rows.
+   * - Q2
+     - At mid vtune the varactor follows the transistor corner (vt1 and vt2 move by 112 mV), so
+       the locked band rows move by 37 to 45 MHz.
+     - Serious
+     - The varactor's bias tracks its threshold, or the bank is re-graded for the mid-vtune band
+       with the step margin stated; the divider's input load counts in the band rows.
+     - Not built yet (fine tune and trim). The locked band rows at the three corners with the
+       varactor, trim and divider in, at mid vtune, and the crossing runs again.
+   * - Q3
+     - The varactor's own bias resistors add -104.7 dBc/Hz at 450 MHz/V, which breaks the
+       phase-noise row.
+     - Serious
+     - The varactor network's bias noise through the local gain is held at -115 dBc/Hz or better
+       and added to the estimate; the lower gain of Q1 helps.
+     - Not built yet (fine tune and trim). .noise of the varactor network at its calibrated
+       vtune, times the measured local gain, in the noise bench at every corner, with project
+       rows for this term and for the vtune resistor's.
+   * - Q4
+     - A band search at enable takes 117 cycles against the 48-cycle row.
+     - Serious
+     - The band search runs on its own request (a rising edge of afc while enabled), followed by
+       a new swing search, with its own budget of 140 cycles; enable still ends within 48.
+     - Not built yet (band search, listed in signoff/pending). Row search_cycles in both modes,
+       a project row for the band search's cycles, and a logic-bench case for the longest path.
+   * - Q5
+     - The rows of the two modes would push CI past 40 minutes and 250 CPU-minutes.
+     - Serious
+     - vtune ends on transistors at bands 0 and 7 only, the middle bands from the model; the band
+       bench split so that each part stays under half of its time-out; lo_div powered only
+       during a band search.
+     - Not built yet. The clean-clone CI time and make times in the README, at each landing.
