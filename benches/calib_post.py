@@ -24,8 +24,9 @@ def logic_level(signal, vdd):
     return int(level > vdd / 2)
 
 
-def firing_unsettled_pct(time, hold, clk, det_rst, enable, vdd):
-    """Share of a trial's acquisition step still missing when the comparator decides.
+def firing_settling(time, hold, clk, det_rst, enable, vdd):
+    """Share of a trial's acquisition step still missing when the comparator decides, in %,
+    and the hold voltage still missing then.
 
     The comparator decides on the first clk edge inside cmp_en, and its kickback moves hold
     at once, so every reading is taken before that edge. Each reading is hold averaged over
@@ -54,16 +55,16 @@ def firing_unsettled_pct(time, hold, clk, det_rst, enable, vdd):
     step = last + remaining - float(np.interp(released, time, hold))
     if abs(step) < 1e-6:
         raise measure.MeasureError("hold did not move during a trial")
-    return 100.0 * abs(remaining / step)
+    return 100.0 * abs(remaining / step), abs(remaining)
 
 
-def trials_unsettled_pct(time, hold, clk, cmp_en, det_rst, start, stop, vdd):
-    """The unsettled share of every firing of the search, in order."""
+def trials_settling(time, hold, clk, cmp_en, det_rst, start, stop, vdd):
+    """Unsettled share and missing voltage of every firing of the search, in order."""
     firings = measure.crossings(time, cmp_en, vdd / 2)
     firings = firings[(firings > start) & (firings < stop)]
     if len(firings) == 0:
         raise measure.MeasureError("the comparator never fired during the search")
-    return [firing_unsettled_pct(time, hold, clk, det_rst, float(enable), vdd) for enable in firings]
+    return [firing_settling(time, hold, clk, det_rst, float(enable), vdd) for enable in firings]
 
 
 def crossings_before(time, signal, level, moment):
@@ -98,11 +99,13 @@ def calib_figures(time, v):
         figures["f_ghz"] = measure.frequency(time, lo, *window) / 1e9
     # a failed search need not have moved the detector at all (no ibias, say)
     if done and not figures["fail"]:
-        shares = trials_unsettled_pct(time, v["v(xlo.xana.hold)"], v["v(clk)"], v["v(xlo.cmp_en)"],
-                                      v["v(xlo.det_rst)"], start, stop, vdd)
+        trials = trials_settling(time, v["v(xlo.xana.hold)"], v["v(clk)"], v["v(xlo.cmp_en)"],
+                                 v["v(xlo.det_rst)"], start, stop, vdd)
+        shares = [share for share, _ in trials]
         figures["first_fire_unsettled_pct"] = shares[0]
         figures["trial_unsettled_pct"] = max(shares)
         figures["worst_trial"] = 1 + shares.index(max(shares))
+        figures["trial_missing_mv"] = 1e3 * max(missing for _, missing in trials)
     return figures
 
 

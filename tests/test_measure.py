@@ -260,8 +260,12 @@ def missing_at_decision(tau, wait=40e-9 - 0.1e-9, period=10e-9):
     return 100.0 * np.exp(-(wait - period) / tau) * tau / period * (1 - np.exp(-period / tau))
 
 
+def shares(*trials, stop):
+    return [share for share, _ in calib_post.trials_settling(*trials, 0.0, stop, 1.8)]
+
+
 def first_share(time, hold, clk, cmp_en, det_rst):
-    return calib_post.trials_unsettled_pct(time, hold, clk, cmp_en, det_rst, 0.0, time[-1], 1.8)[0]
+    return shares(time, hold, clk, cmp_en, det_rst, stop=time[-1])[0]
 
 
 def test_firing_unsettled_of_a_known_recovery():
@@ -299,15 +303,21 @@ def test_firing_too_soon_after_its_reset_fails():
 
 def test_every_firing_is_judged_in_order():
     for first_tau, second_tau in ((4e-9, 8e-9), (8e-9, 4e-9)):
-        shares = calib_post.trials_unsettled_pct(*two_trials(first_tau, second_tau), 0.0, 160e-9, 1.8)
-        assert len(shares) == 2
-        assert shares[0] == pytest.approx(missing_at_decision(first_tau), rel=0.05)
-        assert shares[1] == pytest.approx(missing_at_decision(second_tau), rel=0.05)
+        both = shares(*two_trials(first_tau, second_tau), stop=160e-9)
+        assert len(both) == 2
+        assert both[0] == pytest.approx(missing_at_decision(first_tau), rel=0.05)
+        assert both[1] == pytest.approx(missing_at_decision(second_tau), rel=0.05)
 
 
 def test_firings_after_the_search_are_left_out():
-    shares = calib_post.trials_unsettled_pct(*two_trials(4e-9, 8e-9), 0.0, 100e-9, 1.8)
-    assert len(shares) == 1
+    assert len(shares(*two_trials(4e-9, 8e-9), stop=100e-9)) == 1
+
+
+def test_missing_voltage_of_a_known_recovery():
+    # 0.2 V step: the share in % of 0.2 V is the missing voltage in mV over 2
+    trials = calib_post.trials_settling(*first_trial(8e-9, kick=0.0), 0.0, 100e-9, 1.8)
+    share, missing = trials[0]
+    assert 1e3 * missing == pytest.approx(2 * share, rel=0.02)
 
 
 def test_firing_without_reset_fails():
