@@ -28,10 +28,11 @@ TAIL_X = (0.8, 2.8)          # tail_b right of the axis, tail_c mirrored
 def finger_size():
     """Finger width, length and count of one device, from the schematic."""
     text = SCHEMATIC.read_text()
-    match = re.search(r"^xc1 .*\bw=([\d.]+) l=([\d.]+) m=(\d+)", text, re.M)
-    if not match:
-        raise ValueError(f"{SCHEMATIC}: no finger size on xc1")
-    return float(match[1]), float(match[2]), int(match[3])
+    size = re.search(r"^xc1 .*\bw=([\d.]+) l=([\d.]+) m=\{fingers\}", text, re.M)
+    count = re.search(r"^\.subckt bfo_pair .*\bfingers=(\d+)\s*$", text, re.M)
+    if not size or not count:
+        raise ValueError(f"{SCHEMATIC}: no finger size on xc1 or no default finger count")
+    return float(size[1]), float(size[2]), int(count[1])
 
 
 def ring(width, length, fingers):
