@@ -2,23 +2,33 @@
 .include tail_dac.spice
 
 * Cross-coupled oscillator built from the BFO's own parts. Its tank is the two
-* windings in series aiding (x2 joined to y1 at vdd), a to b. It carries no band bank
-* and no fixed tuning capacitance of its own, so it runs at the highest frequency
+* windings in series aiding (x2 joined to y1 at the junction), a to b. It carries no
+* band bank and no tuning capacitance of its own, so it runs at the highest frequency
 * that its pair allows.
-.subckt xco_ref a b ibias osc_en code4 code3 code2 code1 code0 vdd vss npair=1 wfinger=6
+.subckt xco_ref a b junction ibias osc_en code4 code3 code2 code1 code0 vdd vss
++ npair=1 wfinger=4 lfeed=4.6
 
 * TANK
-xind a vdd ctx vdd b cty coupled_inductor
+xind a junction ctx junction b cty coupled_inductor
+
+* SUPPLY FEED
+* vdd reaches the junction through two 5.73 um strips of high-resistance poly in
+* parallel, about 170 Ohm. Tied straight to vdd, the junction is an AC ground between a
+* 2 nH and a 4 nH winding: the ends swing by half of each other and the tank runs 5%
+* lower. Through the resistor the tank floats and its ends swing within 10% of each
+* other. The junction still swings about a tenth of the tank voltage, so the feed loads
+* the tank like some 12 kOhm across it, and it drops about 0.3 V.
+xrf vdd junction vss sky130_fd_pr__res_high_po w=5.73 l={lfeed} m=2
 
 * PAIR
-* npair fingers of wfinger um a device. One finger of 6 um is the narrowest pair that
-* starts at typical with the BFO's load and detector at tail code 16 (make xco-width);
-* 5 um does not.
+* npair fingers of wfinger um a device. One 4 um finger gave the highest frequency of the
+* pairs that start at tail code 16 with the BFO's load and detector (make xco-width);
+* 3.7 um and narrower only ring down from the enable step.
 xp1 a b tail vss sky130_fd_pr__nfet_01v8 w={wfinger} l=0.15 m={npair} mult={npair} ad={0.29*wfinger} as={0.29*wfinger} pd={2*wfinger+0.58} ps={2*wfinger+0.58}
 xp2 b a tail vss sky130_fd_pr__nfet_01v8 w={wfinger} l=0.15 m={npair} mult={npair} ad={0.29*wfinger} as={0.29*wfinger} pd={2*wfinger+0.58} ps={2*wfinger+0.58}
 
 * TAIL
-* both DAC outputs joined: the same total current as the BFO at the same code
+* both DAC outputs joined: the same DAC at the same code as the BFO
 xdac tail tail ibias osc_en vss code4 code3 code2 code1 code0 vdd vss tail_dac
 
 * WIRE LOADS

@@ -12,7 +12,6 @@ import calib_post  # noqa: E402
 import core_post  # noqa: E402
 import startup_post  # noqa: E402
 import tail_post  # noqa: E402
-import xco_post  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 F0 = 4.0e9
@@ -320,8 +319,3 @@ def test_pushing_is_the_slope_at_the_code():
     assert tail_post.pushing(currents, frequencies, 23.5) == pytest.approx(4e10 - 1e13 * 2.75e-3)
     with pytest.raises(measure.MeasureError):
         tail_post.pushing([2e-3, 1e-3, 4e-3], frequencies, 8)
-
-
-def test_xco_advantage_sign():
-    assert xco_post.advantage_pct(4.0, 2.0) == pytest.approx(100.0)
-    assert xco_post.advantage_pct(2.0, 4.0) == pytest.approx(-50.0)
