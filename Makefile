@@ -82,40 +82,46 @@ khalf: build
 	signoff sim $(CONFIG) calib --corner tt --samples 0 --at band=0,4,7 --at khalf=$(KHALF) \
 		-j $(JOBS) --out build/sweeps/khalf | tee build/sweeps/khalf.log
 
-# Cross-coupled comparison outside CI. The BFO's pair fingers against its fixed MIM side
+# Cross-coupled comparison outside CI. xco_ref's feed and pair leave its DAC at its
+# compliance (about 2.1 mA even at code 31), so it runs at code 31 and the BFO at code 4,
+# which gives the same tail current. First the BFO's pair fingers against its fixed MIM side
 # (um), then in 0.1 um steps across each width's change of mode; the BFO with no fixed MIM;
-# the cross-coupled oscillator's pair width with its resistor feed, its feed itself, its
-# junction tied to vdd and its tail code raised; last, the chosen sizes and their
-# neighbours held for 300 ns.
+# the cross-coupled oscillator's pair width with its resistor feed, its feed itself and its
+# junction tied to vdd; the tail currents at the neighbouring codes; last, the chosen sizes
+# and their neighbours held for 300 ns.
+BFO_CODE := 4
+XCO_CODE := 31
 BFO_FINGERS := 3,4,5,6,8,10,12,16
-BFO_SFIX := 1,2,2.5,3,3.5,4,4.5,5,5.5,6,7,8
-BFO_EDGES := 3:6.2,6.4,6.6,6.8 4:5.6,5.7,5.8,5.9 5:4.6,4.7,4.8,4.9 6:4.1,4.2,4.3,4.4 \
-	8:3.6,3.7,3.8,3.9 10:3.1,3.2,3.3,3.4 12:2.1,2.2,2.3,2.4
+BFO_SFIX := 1,2,3,3.5,4,4.5,5,6,7,8,10
+BFO_EDGES := 3:7.2,7.4,7.6,7.8 4:6.2,6.4,6.6,6.8 5:5.2,5.4,5.6,5.8 6:4.6,4.7,4.8,4.9 \
+	8:3.7,3.8,3.9 10:3.1,3.2 12:2.2,2.4,2.6,2.8
 XCO_WIDTHS := 2.5,3,3.5,3.6,3.7,3.8,3.9,4,4.5,5,6,7,8
 SWEEP = set -o pipefail; signoff sim $(SWEEPS)
 xco-width: build
 	mkdir -p build/sweeps
-	$(SWEEP) bfo_width --corner tt --samples 0 --at fingers=$(BFO_FINGERS) --at sfix=$(BFO_SFIX) \
-		-j $(JOBS) --out build/sweeps/bfo_width | tee build/sweeps/bfo_width.log
+	$(SWEEP) bfo_width --corner tt --samples 0 --at code=$(BFO_CODE) --at fingers=$(BFO_FINGERS) \
+		--at sfix=$(BFO_SFIX) -j $(JOBS) --out build/sweeps/bfo_width | tee build/sweeps/bfo_width.log
 	set -o pipefail; for edge in $(BFO_EDGES); do \
-	  signoff sim $(SWEEPS) bfo_width --corner tt --samples 0 --at fingers=$${edge%%:*} --at sfix=$${edge#*:} \
-	    -j $(JOBS) --out build/sweeps/bfo_edge_$${edge%%:*} | tee build/sweeps/bfo_edge_$${edge%%:*}.log; \
+	  signoff sim $(SWEEPS) bfo_width --corner tt --samples 0 --at code=$(BFO_CODE) --at fingers=$${edge%%:*} \
+	    --at sfix=$${edge#*:} -j $(JOBS) --out build/sweeps/bfo_edge_$${edge%%:*} | tee build/sweeps/bfo_edge_$${edge%%:*}.log; \
 	done
-	$(SWEEP) bfo_width --corner tt --samples 0 --at fingers=4,12,16 --at fixed=0 \
+	$(SWEEP) bfo_width --corner tt --samples 0 --at code=$(BFO_CODE) --at fingers=4,12,16 --at fixed=0 \
 		-j $(JOBS) --out build/sweeps/bfo_bare | tee build/sweeps/bfo_bare.log
-	$(SWEEP) xco_width --corner tt --samples 0 --at npair=1 --at wfinger=$(XCO_WIDTHS) \
+	$(SWEEP) xco_width --corner tt --samples 0 --at code=$(XCO_CODE) --at npair=1 --at wfinger=$(XCO_WIDTHS) \
 		-j $(JOBS) --out build/sweeps/xco_width_1 | tee build/sweeps/xco_width_1.log
-	$(SWEEP) xco_width --corner tt --samples 0 --at npair=2,3,4 --at wfinger=4 \
+	$(SWEEP) xco_width --corner tt --samples 0 --at code=$(XCO_CODE) --at npair=2,3,4 --at wfinger=4 \
 		-j $(JOBS) --out build/sweeps/xco_width_n | tee build/sweeps/xco_width_n.log
-	$(SWEEP) xco_width --corner tt --samples 0 --at wfinger=4,6 --at lfeed=0.5,1.5,3,6.5,9.5 \
+	$(SWEEP) xco_width --corner tt --samples 0 --at code=$(XCO_CODE) --at wfinger=4,6 --at lfeed=0.5,1.5,3,6.5,9.5 \
 		-j $(JOBS) --out build/sweeps/xco_feed | tee build/sweeps/xco_feed.log
-	$(SWEEP) xco_width --corner tt --samples 0 --at tie=1 --at wfinger=4,5,6,7,8 \
+	$(SWEEP) xco_width --corner tt --samples 0 --at code=$(XCO_CODE) --at tie=1 --at wfinger=4,5,6,7,8 \
 		-j $(JOBS) --out build/sweeps/xco_tied | tee build/sweeps/xco_tied.log
-	$(SWEEP) xco_width --corner tt --samples 0 --at code=24,31 --at wfinger=3.5,4 \
+	$(SWEEP) xco_width --corner tt --samples 0 --at code=16,24 --at wfinger=4 \
 		-j $(JOBS) --out build/sweeps/xco_code | tee build/sweeps/xco_code.log
-	$(SWEEP) bfo_width --corner tt --samples 0 --at fingers=5 --at sfix=4.9,5,5.5,6 --at tstop=300e-9 \
-		-j $(JOBS) --out build/sweeps/bfo_hold | tee build/sweeps/bfo_hold.log
-	$(SWEEP) xco_width --corner tt --samples 0 --at wfinger=3.5,3.8,3.9,4 --at tstop=300e-9 \
+	$(SWEEP) bfo_width --corner tt --samples 0 --at code=3,5,16 --at fingers=8 --at sfix=4 \
+		-j $(JOBS) --out build/sweeps/bfo_code | tee build/sweeps/bfo_code.log
+	$(SWEEP) bfo_width --corner tt --samples 0 --at code=$(BFO_CODE) --at fingers=8 --at sfix=3.9,4,4.5,5 \
+		--at tstop=300e-9 -j $(JOBS) --out build/sweeps/bfo_hold | tee build/sweeps/bfo_hold.log
+	$(SWEEP) xco_width --corner tt --samples 0 --at code=$(XCO_CODE) --at wfinger=3.8,3.9,4 --at tstop=300e-9 \
 		-j $(JOBS) --out build/sweeps/xco_hold | tee build/sweeps/xco_hold.log
 
 CROSSINGS := slow_cold,fast_hot_low,fast_rc_high_cold,fast_rc_high_hot,slow_rc_low_cold,slow_rc_low_hot

@@ -13,12 +13,12 @@ set wr_singlescale
 set wr_vecnames
 option klu bypass=1
 save v(stop) v(x1) v(x2) v(y1) v(y2)
-save @m.xpair.xc1.msky130_fd_pr__nfet_01v8[id] @m.xpair.xc2.msky130_fd_pr__nfet_01v8[id] @m.xpair.xb1.msky130_fd_pr__nfet_01v8[id] @m.xpair.xb2.msky130_fd_pr__nfet_01v8[id]
+save i(vtap)
 let length = @vstop[dc]
 tran 4p $&length 0 4p
 let fixed_ff = 1e15 * @c.xcfix.c1[capacitance] * (@rfx[resistance] lt 1)
 print fixed_ff
-let itail = @m.xpair.xc1.msky130_fd_pr__nfet_01v8[id] + @m.xpair.xc2.msky130_fd_pr__nfet_01v8[id] + @m.xpair.xb1.msky130_fd_pr__nfet_01v8[id] + @m.xpair.xb2.msky130_fd_pr__nfet_01v8[id]
+let itail = i(vtap)
 wrdata bfo_width.txt v(stop) v(x1) v(x2) v(y1) v(y2) itail
 .endc
 .end

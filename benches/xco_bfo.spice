@@ -7,10 +7,11 @@
 * BFO ON THE SCHEMATIC
 * lo_analog's tank with its estimated wire loads, kept in every run: 8 and 5 fF of pair
 * wiring, 10 fF of bank wiring and 10 fF of tank wiring. Each device of both pairs has
-* fingers fingers of 4 um.
+* fingers fingers of 4 um. vtap reads the tank current at the centre taps.
 ib vdd ibias 20u
 rb vdd ibias 1meg
-xind x1 x2 vdd y1 y2 vdd coupled_inductor
+vtap vdd taps 0
+xind x1 x2 taps y1 y2 taps coupled_inductor
 xpair x1 x2 y1 y2 tail_c tail_b 0 bfo_pair fingers={fingers}
 xdac tail_c tail_b ibias bfo_en zero code4 code3 code2 code1 code0 vdd 0 tail_dac
 xload y1 y2 my1 my2 vdd 0 load_cs

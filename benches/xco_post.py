@@ -93,9 +93,16 @@ def balance(time, end_a, end_b, window):
     return min(swings) / max(swings)
 
 
+def tail_ma(time, current, window):
+    """Mean tail current over the window, in mA."""
+    covered(time, window)
+    t, i = measure.window(time, current, *window)
+    return 1e3 * float(np.trapezoid(i, t) / (t[-1] - t[0]))
+
+
 def tanks(folder, run, topology):
     core_p, core_n, load_p, load_n = TANKS[topology]
-    names = sorted({f"v({node})" for node in (core_p, core_n, load_p, load_n)})
+    names = sorted({f"v({node})" for node in (core_p, core_n, load_p, load_n)}) + ["itail_" + topology]
     time, v = measure.read_wrdata(folder / f"xco_run{run}.txt", names)
     core = v[f"v({core_p})"] - v[f"v({core_n})"]
     load = v[f"v({load_p})"] - v[f"v({load_n})"]
@@ -110,13 +117,17 @@ def started(name, figures):
 
 
 def xco_figures(folder):
-    time, core, load, _ = tanks(folder, 0, "bfo")
+    time, core, load, v = tanks(folder, 0, "bfo")
     bfo = started("the bare BFO", oscillation(time, load, core, LAST))
     bfo_phase = mode_phase_deg(time, core, load, LAST)
+    bfo_tail = tail_ma(time, v["itail_bfo"], LAST)
 
     time, core, load, v = tanks(folder, 1, "xco")
     xco = started("the cross-coupled oscillator", oscillation(time, load, core, LAST))
     xco_balance = balance(time, v["v(a)"], v["v(b)"], LAST)
+    xco_tail = tail_ma(time, v["itail_xco"], LAST)
+    if xco_tail <= 0:
+        raise measure.MeasureError("the cross-coupled oscillator draws no tail current")
 
     earlier = {}
     for run in (2, 3, 4):
@@ -136,6 +147,9 @@ def xco_figures(folder):
         "bfo_swing_ratio": bfo["swing_ratio"],
         "xco_swing_ratio": xco["swing_ratio"],
         "xco_balance": xco_balance,
+        "bfo_tail_ma": bfo_tail,
+        "xco_tail_ma": xco_tail,
+        "tail_ratio": bfo_tail / xco_tail,
         "f_bfo_band7_ghz": earlier["bfo7"],
         "band7_advantage_pct": advantage_pct(earlier["bfo7"], xco["f_ghz"]),
         "f_bfo_band3_ghz": earlier["bfo3"],

@@ -5,7 +5,8 @@ the cross-coupled comparison oscillator at one pair width
 
 * JUNCTION TIED TO VDD
 * only for the reading with the supply fed straight to the junction
-rtie junction vdd {1e-3 + (1 - tie) * 1e12}
+vtie vdd tied 0
+rtie junction tied {1e-3 + (1 - tie) * 1e12}
 
 * RUN LENGTH
 * read back by the post script, which judges the last 20 ns before it
@@ -16,10 +17,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option klu bypass=1
-save v(stop) v(a) v(b) @m.xxco.xp1.msky130_fd_pr__nfet_01v8[id] @m.xxco.xp2.msky130_fd_pr__nfet_01v8[id]
+save v(stop) v(a) v(b) i(vfeed) i(vtie)
 let length = @vstop[dc]
 tran 4p $&length 0 4p
-let itail = @m.xxco.xp1.msky130_fd_pr__nfet_01v8[id] + @m.xxco.xp2.msky130_fd_pr__nfet_01v8[id]
+let itail = i(vfeed) + i(vtie)
 wrdata xco_width.txt v(stop) v(a) v(b) itail
 .endc
 .end

@@ -5,7 +5,7 @@
 * windings in series aiding (x2 joined to y1 at the junction), a to b. It carries no
 * band bank and no tuning capacitance of its own, so it runs at the highest frequency
 * that its pair allows.
-.subckt xco_ref a b junction ibias osc_en code4 code3 code2 code1 code0 vdd vss
+.subckt xco_ref a b junction feed ibias osc_en code4 code3 code2 code1 code0 vdd vss
 + npair=1 wfinger=4 lfeed=4.6
 
 * TANK
@@ -17,8 +17,9 @@ xind a junction ctx junction b cty coupled_inductor
 * 2 nH and a 4 nH winding: the ends swing by half of each other and the tank runs 5%
 * lower. Through the resistor the tank floats and its ends swing within 10% of each
 * other. The junction still swings about a tenth of the tank voltage, so the feed loads
-* the tank like some 12 kOhm across it, and it drops about 0.3 V.
-xrf vdd junction vss sky130_fd_pr__res_high_po w=5.73 l={lfeed} m=2
+* the tank like some 12 kOhm across it, and it drops about 0.3 V. Its supply end is the
+* port feed, so that a bench can read the tank current there.
+xrf feed junction vss sky130_fd_pr__res_high_po w=5.73 l={lfeed} m=2
 
 * PAIR
 * npair fingers of wfinger um a device. One 4 um finger gave the highest frequency of the

@@ -214,15 +214,16 @@ signoff/bfo_lo.toml`` unless stated otherwise.
        and fixed capacitance, with a cross-coupled oscillator stripped of all tuning capacitance,
        so -2.6% measured the padding; and a BFO stripped bare leaves its lower mode.
      - Serious
-     - The xco bench compares the highest frequency of each topology: the BFO without bank or
-       varactor, five fingers a device, with the least fixed MIM between x1 and x2 that keeps its
-       lower mode over the last 20 ns of an 80 ns run (4.9 um, 51 fF), against xco_ref fed
-       through about 170 Ohm of poly at its winding junction so that its tank stays balanced,
-       one 4 um finger a side. Both are sized by make xco-width. A run counts as started only if
-       its swing holds over the window, and a BFO run with both modes present is refused by its
-       period spread.
-     - Row xco_advantage at typical on the schematic, with project rows xco_bfo_mode and
-       xco_bfo_clean_mode; make xco-width and its tables in the README.
+     - The xco bench compares the highest frequency of each topology at the same tail current:
+       xco_ref fed through about 170 Ohm of poly at its winding junction so that its tank stays
+       balanced, one 4 um finger a side, at code 31, where its compliance limits it to about
+       2.1 mA; and the BFO without bank or varactor at code 4, which gives it the same current,
+       eight fingers a device, with the least fixed MIM between x1 and x2 that keeps its lower
+       mode over the last 20 ns of an 80 ns run (4.0 um, 34 fF). Both are sized by make
+       xco-width. A run counts as started only if its swing holds over the window, and a BFO
+       run with both modes present is refused by its period spread.
+     - Row xco_advantage at typical on the schematic, with project rows xco_bfo_mode,
+       xco_bfo_clean_mode and xco_tail_match; make xco-width and its tables in the README.
    * - T3
      - The Leeson estimate took the signal power and the loaded Q from the model's r_top (209 Ohm
        at typical, band 7), the slope of swing against total tail current, while F stood on the

@@ -25,18 +25,20 @@ def write_run(path, time, columns):
     np.savetxt(path, rows, header=" ".join(names), comments="")
 
 
-def bfo_columns(frequency, amplitude=0.6, phase_deg=12.0, time=LONG):
+def bfo_columns(frequency, amplitude=0.6, phase_deg=12.0, time=LONG, tail=2.1e-3):
     core = sine(amplitude, frequency, time=time)
     buffer = sine(0.8 * amplitude, frequency, phase_deg, time)
     return {"v(x1)": 1.8 + core / 2, "v(x2)": 1.8 - core / 2, "v(y1)": 1.8 + buffer / 2,
-            "v(y2)": 1.8 - buffer / 2, "v(a)": np.full_like(time, 1.8), "v(b)": np.full_like(time, 1.8)}
+            "v(y2)": 1.8 - buffer / 2, "v(a)": np.full_like(time, 1.8), "v(b)": np.full_like(time, 1.8),
+            "itail_bfo": np.full_like(time, tail), "itail_xco": np.zeros_like(time)}
 
 
-def xco_columns(frequency, amplitude=0.8, time=LONG):
+def xco_columns(frequency, amplitude=0.8, time=LONG, tail=2.0e-3):
     tank = sine(amplitude, frequency, time=time)
     flat = np.full_like(time, 1.8)
     return {"v(x1)": flat, "v(x2)": flat, "v(y1)": flat, "v(y2)": flat,
-            "v(a)": 1.4 + 0.45 * tank, "v(b)": 1.4 - 0.55 * tank}
+            "v(a)": 1.4 + 0.45 * tank, "v(b)": 1.4 - 0.55 * tank,
+            "itail_bfo": np.zeros_like(time), "itail_xco": np.full_like(time, tail)}
 
 
 def write_bench(folder, bfo=None, xco=None):
@@ -139,6 +141,21 @@ def test_xco_figures_from_the_five_runs(tmp_path):
     assert figures["xco_balance"] == pytest.approx(0.45 / 0.55, rel=3e-3)
     assert figures["band7_advantage_pct"] == pytest.approx(-8.0, abs=0.02)
     assert figures["band3_advantage_pct"] == pytest.approx(115.0, abs=0.05)
+
+
+def test_tail_currents_and_their_ratio_in_both_orders(tmp_path):
+    for bfo_tail, xco_tail in ((2.1e-3, 2.0e-3), (2.0e-3, 2.1e-3)):
+        write_bench(tmp_path, bfo=bfo_columns(7.2e9, tail=bfo_tail), xco=xco_columns(5.0e9, tail=xco_tail))
+        figures = xco_post.xco_figures(tmp_path)
+        assert figures["bfo_tail_ma"] == pytest.approx(1e3 * bfo_tail, rel=1e-6)
+        assert figures["xco_tail_ma"] == pytest.approx(1e3 * xco_tail, rel=1e-6)
+        assert figures["tail_ratio"] == pytest.approx(bfo_tail / xco_tail, rel=1e-6)
+
+
+def test_a_cross_coupled_oscillator_without_current_fails(tmp_path):
+    write_bench(tmp_path, xco=xco_columns(5.0e9, tail=0.0))
+    with pytest.raises(measure.MeasureError):
+        xco_post.xco_figures(tmp_path)
 
 
 def test_xco_figures_report_the_upper_mode(tmp_path):
