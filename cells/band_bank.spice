@@ -17,8 +17,13 @@ xcmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * +13% at ff for 1 x 0.18 um units), so the core tank outside the segments stays within
 * a few percent. Narrow 1 um gates keep their Q near 30 at 4 GHz. The wells sit at
 * vdd/2, so gate to well stays under 1.98 V at the full-scale swing.
-xvar1 x1 vmid vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 m={nvar}
-xvar2 x2 vmid vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 m={nvar}
+* The kit scales a varactor's mismatch by vm, so m copies would share one draw. Each side
+* is written as vm={nvar}, whose mismatch averages over the units, and nvar-1 copies at
+* vm=1e-6 that carry the other units' 0.15 fF to substrate and the unit count of LVS.
+xvar1 x1 vmid vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 vm={nvar}
+xvar1s x1 vmid vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 m={nvar-1} vm=1e-6
+xvar2 x2 vmid vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 vm={nvar}
+xvar2s x2 vmid vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 m={nvar-1} vm=1e-6
 * differential MIM: sfix x sfix um between x1 and x2 counts twice on each side
 xcfix x1 x2 sky130_fd_pr__cap_mim_m3_1 w={sfix} l={sfix}
 

@@ -12,6 +12,8 @@ from pathlib import Path
 # takes several times longer. Fingers of one device have the same nets, model, width
 # and length, and are exactly m copies of one finger with the mean junction areas.
 MOSFET = re.compile(r"^sky130_fd_pr__[np]fet_")
+MIM = re.compile(r"^sky130_fd_pr__cap_mim_")
+VARACTOR = re.compile(r"^sky130_fd_pr__cap_var")
 MERGED = re.compile(r"^sky130_fd_pr__([np]fet_|cap_var|cap_mim_)")
 JUNCTIONS = ("ad", "as", "pd", "ps")
 
@@ -69,7 +71,7 @@ def merge_key(nets, model, params):
         for a, b in (("ad", "as"), ("pd", "ps")):
             if a in params or b in params:
                 params[a], params[b] = params.get(b, "0"), params.get(a, "0")
-    if "m" in params or "mult" in params:
+    if "m" in params or "mult" in params or "vm" in params:
         raise NetlistError(f"{model} already carries a multiplier")
     rest = tuple((key, value) for key, value in params.items() if key not in JUNCTIONS)
     return (model, tuple(nets), rest), nets, params
@@ -154,6 +156,7 @@ def rename_nets(text, top, instances):
 
 
 def instance_line(group):
+    """The merged group as SPICE, with its mismatch scaled to the number of copies."""
     count = len(group["params"])
     first = group["params"][0]
     fields = []
@@ -163,11 +166,21 @@ def instance_line(group):
             fields.append(f"{key}={mean:.6g}")
         else:
             fields.append(f"{key}={first[key]}")
-    if count > 1:
-        fields.append(f"m={count}")
-        if MOSFET.match(group["model"]):
-            fields.append(f"mult={count}")
-    return " ".join([group["name"], *group["nets"], group["model"], *fields])
+    head = [group["name"], *group["nets"], group["model"]]
+    if count == 1:
+        return " ".join(head + fields)
+
+    # The kit scales a varactor's mismatch and gate capacitance by vm, and m copies would
+    # share one draw. vm=N carries every unit's gate with its mismatch averaged; N-1 copies
+    # at vm=1e-6 add the units' own 0.15 fF to substrate and make the count that LVS sums.
+    if VARACTOR.match(group["model"]):
+        rest = [field for field in fields if not field.startswith("vm=")]
+        return "\n".join([" ".join(head + rest + [f"vm={count}"]),
+                          " ".join([group["name"] + "s", *head[1:]] + rest + [f"m={count - 1}", "vm=1e-6"])])
+    fields.append(f"m={count}")
+    if MOSFET.match(group["model"]) or MIM.match(group["model"]):
+        fields.append(f"mult={count}")
+    return " ".join(head + fields)
 
 
 def main():

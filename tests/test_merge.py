@@ -41,11 +41,23 @@ def test_unequal_widths_and_other_models_stay_apart():
     assert len(pfets) == 1 and "m" not in params(pfets[0])
 
 
-def test_varactors_take_m_only():
+def test_varactor_units_keep_their_own_mismatch():
     merged = instances(merge_parallel.merge(CASE.read_text()))
     varactors = [tokens for tokens in merged if tokens[4] == "sky130_fd_pr__cap_var_lvt"]
-    assert len(varactors) == 1
-    assert params(varactors[0])["m"] == "2" and "mult" not in params(varactors[0])
+    assert [tokens[:4] for tokens in varactors] == [["X5", "g", "w", "b"], ["X5s", "g", "w", "b"]]
+    gates, rest = (params(tokens) for tokens in varactors)
+    # every gate in the vm=3 instance, the other units' substrate terms in m=2
+    assert gates["vm"] == "3" and "m" not in gates and "mult" not in gates
+    assert rest["m"] == "2" and float(rest["vm"]) == pytest.approx(1e-6)
+    units = sum(float(values["w"]) * int(values.get("m", "1")) for values in (gates, rest))
+    assert units == 3
+
+
+def test_mim_units_take_m_and_mult():
+    merged = instances(merge_parallel.merge(CASE.read_text()))
+    mims = {params(tokens)["w"]: params(tokens) for tokens in merged if tokens[3] == "sky130_fd_pr__cap_mim_m3_1"}
+    assert mims["30"]["m"] == "2" and mims["30"]["mult"] == "2"
+    assert "m" not in mims["7.4"] and "mult" not in mims["7.4"]
 
 
 def test_resistors_and_capacitors_are_kept():
@@ -94,3 +106,5 @@ def test_garbled_netlists_fail():
         merge_parallel.merge(".subckt cell d g s b\nX0 d g s b sky130_fd_pr__nfet_01v8 w=1 l\n.ends cell\n")
     with pytest.raises(merge_parallel.NetlistError):
         merge_parallel.merge(".subckt cell d g s b\nX0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2\n.ends cell\n")
+    with pytest.raises(merge_parallel.NetlistError):
+        merge_parallel.merge(".subckt cell g w b\nX0 g w b sky130_fd_pr__cap_var_lvt w=1 l=0.18 vm=4\n.ends cell\n")
