@@ -41,9 +41,11 @@ build/layout/bfo_core.gds: $(LAYOUT_SOURCES) $(VENV)/.done
 
 layout: build/layout/bfo_core.gds
 
-build/extracted/bfo_core_merged.spice: build/layout/bfo_core.gds layout/merge_parallel.py
+build/extracted/bfo_core_merged.spice: build/layout/bfo_core.gds layout/merge_parallel.py layout/varactor_cells.py
 	signoff extract layout/extract.toml bfo_core
-	python3 layout/merge_parallel.py build/extracted/bfo_core.spice $@ --schematic cells/bfo_core.spice
+	python3 layout/varactor_cells.py build/layout/bfo_core.gds bfo_core build/extracted/bfo_core_varactors.json
+	python3 layout/merge_parallel.py build/extracted/bfo_core.spice $@ --schematic cells/bfo_core.spice \
+		--own build/extracted/bfo_core_varactors.json
 
 extract: build/extracted/bfo_core_merged.spice
 

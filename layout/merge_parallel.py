@@ -3,6 +3,7 @@
 inner nets as the schematic's hierarchy does."""
 
 import argparse
+import json
 import re
 import sys
 from collections import OrderedDict
@@ -77,8 +78,9 @@ def merge_key(nets, model, params):
     return (model, tuple(nets), rest), nets, params
 
 
-def merge(text):
-    """The netlist with parallel equal instances merged; everything else unchanged."""
+def merge(text, own=None):
+    """The netlist with parallel equal instances merged; everything else unchanged but the
+    varactor cells' own capacitance, which is taken out when own gives it."""
     lines = logical_lines(text)
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise NetlistError("no .subckt in the netlist")
@@ -95,9 +97,54 @@ def merge(text):
                 groups[key]["params"].append(params)
                 continue
         out.append(line)
+    if own is not None:
+        take_out(out, groups, own)
     for group in groups.values():
         out[group["at"]] = instance_line(group)
     return "\n".join(out) + "\n"
+
+
+# VARACTOR CELLS
+# Magic counts the capacitance among the shapes of each varactor cell (poly heads and gate
+# ends over the well, gate contacts, the cell's own met1), which the kit's model already
+# holds in its per-device terms. own is that capacitance, extracted from the cells alone
+# as placed (layout/varactor_cells.py); each merged group gives back its share by units.
+def take_out(lines, groups, own):
+    varactors = [group for group in groups.values() if VARACTOR.match(group["model"])]
+    for group in varactors:
+        first = group["params"][0]
+        if (group["model"], first.get("w"), first.get("l")) != (own["model"], own["w"], own["l"]):
+            raise NetlistError(f"{group['name']} is {group['model']} w={first.get('w')} l={first.get('l')}, "
+                               f"but the cells' own capacitance is of {own['model']} w={own['w']} l={own['l']}")
+    units = sum(len(group["params"]) for group in varactors)
+    if units != own["units"]:
+        raise NetlistError(f"{units} varactor units in the netlist, {own['units']} in the cells' own capacitance")
+
+    owed = {}
+    for group in varactors:
+        gate, well, substrate = group["nets"]
+        share = len(group["params"]) / units
+        for pair, key in (((gate, well), "gate_well"), ((gate, substrate), "gate_substrate"),
+                          ((well, substrate), "well_substrate")):
+            owed[frozenset(pair)] = owed.get(frozenset(pair), 0.0) + share * own[key]
+
+    found = {}
+    for index, line in enumerate(lines):
+        tokens = line.split() if line else []
+        if tokens and tokens[0][:1].upper() == "C" and frozenset(tokens[1:3]) in owed:
+            if frozenset(tokens[1:3]) in found:
+                raise NetlistError(f"two capacitors between {tokens[1]} and {tokens[2]}")
+            found[frozenset(tokens[1:3])] = index
+    for pair, amount in owed.items():
+        if amount == 0:
+            continue
+        if pair not in found:
+            raise NetlistError(f"no capacitor between {' and '.join(sorted(pair))} to take {amount:.4g} F from")
+        tokens = lines[found[pair]].split()
+        left = number(tokens[3]) - amount
+        if left < 0:
+            raise NetlistError(f"{' and '.join(sorted(pair))} carry {tokens[3]}, less than the cells' own {amount:.4g} F")
+        lines[found[pair]] = " ".join(tokens[:3] + [f"{left:.6g}"] + tokens[4:])
 
 
 def schematic_instances(path):
@@ -183,17 +230,36 @@ def instance_line(group):
     return " ".join(head + fields)
 
 
+def read_own(path):
+    try:
+        own = json.loads(Path(path).read_text())
+    except ValueError as error:
+        raise NetlistError(f"{path}: {error}") from None
+    keys = ("model", "w", "l", "units", "gate_well", "gate_substrate", "well_substrate")
+    missing = [key for key in keys if key not in own]
+    if missing:
+        raise NetlistError(f"{path} lacks {', '.join(missing)}")
+    if not isinstance(own["units"], int) or own["units"] < 1:
+        raise NetlistError(f"{path}: units must be a positive count")
+    for key in keys[4:]:
+        if not isinstance(own[key], (int, float)) or not own[key] >= 0:
+            raise NetlistError(f"{path}: {key} must be a capacitance of at least 0")
+    return own
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("source", type=Path)
     parser.add_argument("target", type=Path)
     parser.add_argument("--schematic", type=Path, help="rename inner nets after this schematic's hierarchy")
+    parser.add_argument("--own", type=Path, help="varactor cells' own capacitance to take out (layout/varactor_cells.py)")
     arguments = parser.parse_args()
-    for path in (arguments.source, arguments.schematic):
+    for path in (arguments.source, arguments.schematic, arguments.own):
         if path is not None and not path.exists():
             sys.exit(f"merge_parallel: {path} is missing")
     try:
-        text = merge(arguments.source.read_text())
+        own = read_own(arguments.own) if arguments.own else None
+        text = merge(arguments.source.read_text(), own)
         if arguments.schematic:
             top = next(line.split()[1] for line in text.splitlines() if line.lower().startswith(".subckt"))
             text = rename_nets(text, top, schematic_instances(arguments.schematic))

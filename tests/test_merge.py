@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -108,3 +109,67 @@ def test_garbled_netlists_fail():
         merge_parallel.merge(".subckt cell d g s b\nX0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2\n.ends cell\n")
     with pytest.raises(merge_parallel.NetlistError):
         merge_parallel.merge(".subckt cell g w b\nX0 g w b sky130_fd_pr__cap_var_lvt w=1 l=0.18 vm=4\n.ends cell\n")
+
+
+# VARACTOR CELLS' OWN CAPACITANCE
+
+OWN = {"model": "sky130_fd_pr__cap_var_lvt", "w": "1", "l": "0.18", "units": 4,
+       "gate_well": 0.8e-15, "gate_substrate": 0.08e-15, "well_substrate": 0.4e-15}
+
+
+def two_sides(units=2, gate_well="5e-15"):
+    lines = [".subckt bank x1 x2 vm vss"]
+    for side in ("x1", "x2"):
+        lines += [f"X{side}{k} {side} vm vss sky130_fd_pr__cap_var_lvt w=1 l=0.18" for k in range(units)]
+    lines += [f"C0 x1 vm {gate_well}", "C1 vm x2 3e-15", "C2 vss x1 1e-15", "C3 x2 vss 2e-15",
+              "C4 vm vss 1e-15", "C5 x1 x2 0.5e-15", ".ends bank"]
+    return "\n".join(lines) + "\n"
+
+
+def capacitors(text):
+    return {frozenset(tokens[1:3]): float(tokens[3]) for tokens in (line.split() for line in text.splitlines())
+            if tokens and tokens[0].startswith("C")}
+
+
+def test_each_side_gives_back_its_units_share():
+    merged = capacitors(merge_parallel.merge(two_sides(), OWN))
+    # half of the units are on each side: 0.4 fF gate to well, 0.04 fF gate to substrate
+    assert merged[frozenset(("x1", "vm"))] == pytest.approx(4.6e-15)
+    assert merged[frozenset(("x2", "vm"))] == pytest.approx(2.6e-15)
+    assert merged[frozenset(("x1", "vss"))] == pytest.approx(0.96e-15)
+    assert merged[frozenset(("x2", "vss"))] == pytest.approx(1.96e-15)
+    # the shared well gives back the whole, and nothing else moves
+    assert merged[frozenset(("vm", "vss"))] == pytest.approx(0.6e-15)
+    assert merged[frozenset(("x1", "x2"))] == pytest.approx(0.5e-15)
+
+
+def test_without_own_nothing_is_taken_out():
+    merged = capacitors(merge_parallel.merge(two_sides()))
+    assert merged[frozenset(("x1", "vm"))] == pytest.approx(5e-15)
+
+
+def test_stale_or_foreign_own_capacitance_fails():
+    with pytest.raises(merge_parallel.NetlistError, match="units"):
+        merge_parallel.merge(two_sides(units=3), OWN)
+    with pytest.raises(merge_parallel.NetlistError, match="less than"):
+        merge_parallel.merge(two_sides(gate_well="0.3e-15"), OWN)
+    with pytest.raises(merge_parallel.NetlistError, match="w=2"):
+        merge_parallel.merge(two_sides(), dict(OWN, w="2"))
+    without = "\n".join(line for line in two_sides().splitlines() if not line.startswith("C1 "))
+    with pytest.raises(merge_parallel.NetlistError, match="no capacitor"):
+        merge_parallel.merge(without, OWN)
+
+
+def test_own_file_must_be_whole(tmp_path):
+    path = tmp_path / "own.json"
+    path.write_text(json.dumps(OWN))
+    assert merge_parallel.read_own(path) == OWN
+    path.write_text(json.dumps({key: value for key, value in OWN.items() if key != "gate_well"}))
+    with pytest.raises(merge_parallel.NetlistError, match="gate_well"):
+        merge_parallel.read_own(path)
+    path.write_text(json.dumps(dict(OWN, gate_well=-1e-15)))
+    with pytest.raises(merge_parallel.NetlistError):
+        merge_parallel.read_own(path)
+    path.write_text("{not json")
+    with pytest.raises(merge_parallel.NetlistError):
+        merge_parallel.read_own(path)
