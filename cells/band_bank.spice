@@ -1,5 +1,5 @@
 .subckt band_bank x1 x2 therm6 therm5 therm4 therm3 therm2 therm1 therm0 vdd vss
-+ s0=4.55 s1=4.64 s2=4.72 s3=4.85 s4=4.97 s5=5.14 s6=5.26 nvar=240 sfix=7.4
++ s0=4.55 s1=4.64 s2=4.72 s3=4.85 s4=4.97 s5=5.14 s6=5.26 nvar=240 sfix=8.1
 
 * BIAS DIVIDER
 * 6 x 20 kOhm of high-resistance poly: vmid = vdd/2 biases the off switches and

@@ -7,4 +7,5 @@ with m=240, which equals 240 single units.
 from gate to substrate, so 240 drawn units have 36 fF more than one instance with vm=240.
 
 **Fix:** the varactors are written with m={nvar}, as drawn. The re-tune of the band takes the
-difference.
+difference. The arrays were later rewritten with vm so that their mismatch averages over
+the units (note "Varactor arrays with one mismatch draw"), with the same capacitance.
