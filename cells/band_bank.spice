@@ -18,12 +18,12 @@ xcmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * a few percent. Narrow 1 um gates keep their Q near 30 at 4 GHz. The wells sit at
 * vdd/2, so gate to well stays under 1.98 V at the full-scale swing.
 * The kit scales a varactor's mismatch by vm, so m copies would share one draw. Each side
-* is written as vm={nvar}, whose mismatch averages over the units, and nvar-1 copies at
-* vm=1e-6 that carry the other units' 0.15 fF to substrate and the unit count of LVS.
+* is one instance at vm={nvar}, whose mismatch averages over the units, and the copies of
+* varactor_count below for the other units' substrate terms and the unit count of LVS.
 xvar1 x1 vmid vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 vm={nvar}
-xvar1s x1 vmid vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 m={nvar-1} vm=1e-6
+xvar1s x1 vmid vss varactor_count w=1 l=0.18 units={nvar-1}
 xvar2 x2 vmid vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 vm={nvar}
-xvar2s x2 vmid vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 m={nvar-1} vm=1e-6
+xvar2s x2 vmid vss varactor_count w=1 l=0.18 units={nvar-1}
 * differential MIM: sfix x sfix um between x1 and x2 counts twice on each side
 xcfix x1 x2 sky130_fd_pr__cap_mim_m3_1 w={sfix} l={sfix}
 
@@ -62,3 +62,12 @@ xni onb on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 
 xpo gate onb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xno gate onb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends band_segment
+
+* Varactor units that carry only their 0.15 fF from each terminal to substrate (the kit's
+* c3 and c4) and the unit count; vm=1e-6 leaves them a millionth of a unit's gate. Their
+* mismatch is off, because the kit divides it by sqrt(vm): at 1e-6 it would make their gate
+* capacitance negative in about half of the samples, and its inner node then runs away.
+.subckt varactor_count gate well sub w=1 l=0.18 units=1
+.param MC_MM_SWITCH=0
+xunits gate well sub sky130_fd_pr__cap_var_lvt w={w} l={l} m={units} vm=1e-6
+.ends varactor_count

@@ -16,6 +16,16 @@ MOSFET = re.compile(r"^sky130_fd_pr__[np]fet_")
 MIM = re.compile(r"^sky130_fd_pr__cap_mim_")
 VARACTOR = re.compile(r"^sky130_fd_pr__cap_var")
 MERGED = re.compile(r"^sky130_fd_pr__([np]fet_|cap_var|cap_mim_)")
+
+# The varactor units that carry only the substrate terms and the unit count, as
+# varactor_count in cells/band_bank.spice, whose comment gives the reason for their
+# mismatch switch. The name differs because some benches load both, and ngspice in its
+# HSPICE mode then takes the second one's .param for a parameter that no call gives.
+COUNT_CELL = "extracted_varactor_count"
+VARACTOR_COUNT = f""".subckt {COUNT_CELL} gate well sub w=1 l=0.18 units=1
+.param MC_MM_SWITCH=0
+xunits gate well sub sky130_fd_pr__cap_var_lvt w={{w}} l={{l}} m={{units}} vm=1e-6
+.ends {COUNT_CELL}"""
 JUNCTIONS = ("ad", "as", "pd", "ps")
 
 
@@ -101,6 +111,8 @@ def merge(text, own=None):
         take_out(out, groups, own)
     for group in groups.values():
         out[group["at"]] = instance_line(group)
+    if any(VARACTOR.match(group["model"]) and len(group["params"]) > 1 for group in groups.values()):
+        out += ["", VARACTOR_COUNT]
     return "\n".join(out) + "\n"
 
 
@@ -218,12 +230,12 @@ def instance_line(group):
         return " ".join(head + fields)
 
     # The kit scales a varactor's mismatch and gate capacitance by vm, and m copies would
-    # share one draw. vm=N carries every unit's gate with its mismatch averaged; N-1 copies
-    # at vm=1e-6 add the units' own 0.15 fF to substrate and make the count that LVS sums.
+    # share one draw. vm=N carries every unit's gate with its mismatch averaged, and
+    # varactor_count the other units' substrate terms and the count that LVS sums.
     if VARACTOR.match(group["model"]):
-        rest = [field for field in fields if not field.startswith("vm=")]
-        return "\n".join([" ".join(head + rest + [f"vm={count}"]),
-                          " ".join([group["name"] + "s", *head[1:]] + rest + [f"m={count - 1}", "vm=1e-6"])])
+        size = [field for field in fields if field.split("=")[0] in ("w", "l")]
+        return "\n".join([" ".join(head + fields + [f"vm={count}"]),
+                          " ".join([group["name"] + "s", *group["nets"], COUNT_CELL, *size, f"units={count - 1}"])])
     fields.append(f"m={count}")
     if MOSFET.match(group["model"]) or MIM.match(group["model"]):
         fields.append(f"mult={count}")

@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
 import merge_parallel  # noqa: E402
 
+ROOT = Path(__file__).resolve().parents[1]
 CASE = Path(__file__).resolve().parent / "cases/extracted_fingers.spice"
 HIERARCHY = Path(__file__).resolve().parent / "cases/hierarchy.spice"
 
@@ -43,15 +44,30 @@ def test_unequal_widths_and_other_models_stay_apart():
 
 
 def test_varactor_units_keep_their_own_mismatch():
-    merged = instances(merge_parallel.merge(CASE.read_text()))
-    varactors = [tokens for tokens in merged if tokens[4] == "sky130_fd_pr__cap_var_lvt"]
-    assert [tokens[:4] for tokens in varactors] == [["X5", "g", "w", "b"], ["X5s", "g", "w", "b"]]
+    text = merge_parallel.merge(CASE.read_text())
+    merged = instances(text)
+    count_cell = merge_parallel.COUNT_CELL
+    varactors = [tokens for tokens in merged if "sky130_fd_pr__cap_var_lvt" in tokens or count_cell in tokens]
+    assert [tokens[:5] for tokens in varactors] == [["X5", "g", "w", "b", "sky130_fd_pr__cap_var_lvt"],
+                                                    ["X5s", "g", "w", "b", count_cell]]
     gates, rest = (params(tokens) for tokens in varactors)
-    # every gate in the vm=3 instance, the other units' substrate terms in m=2
-    assert gates["vm"] == "3" and "m" not in gates and "mult" not in gates
-    assert rest["m"] == "2" and float(rest["vm"]) == pytest.approx(1e-6)
-    units = sum(float(values["w"]) * int(values.get("m", "1")) for values in (gates, rest))
-    assert units == 3
+    # every gate in the vm=3 instance, the other two units' substrate terms and count apart
+    assert gates == {"w": "1", "l": "0.18", "vm": "3"}
+    assert rest == {"w": "1", "l": "0.18", "units": "2"}
+    assert text.count(f".subckt {count_cell} ") == 1 and text.rstrip().endswith(f".ends {count_cell}")
+
+
+def test_the_count_copies_are_the_schematics_own():
+    schematic = (ROOT / "cells/band_bank.spice").read_text()
+    start = schematic.index(".subckt varactor_count")
+    end = schematic.index(".ends varactor_count") + len(".ends varactor_count")
+    merged = merge_parallel.VARACTOR_COUNT.replace(merge_parallel.COUNT_CELL, "varactor_count")
+    assert schematic[start:end].split() == merged.split()
+
+
+def test_a_lone_varactor_needs_no_count_copies():
+    text = merge_parallel.merge(".subckt cell g w b\nX0 g w b sky130_fd_pr__cap_var_lvt w=1 l=0.18\n.ends cell\n")
+    assert "X0 g w b sky130_fd_pr__cap_var_lvt w=1 l=0.18" in text and merge_parallel.COUNT_CELL not in text
 
 
 def test_mim_units_take_m_and_mult():
@@ -65,7 +81,7 @@ def test_resistors_and_capacitors_are_kept():
     text = merge_parallel.merge(CASE.read_text())
     assert sum(1 for tokens in instances(text) if "res_high_po" in tokens[4]) == 2
     assert "Cw0 d g 1.5e-15" in text and "Cw1 s b 2e-15" in text
-    assert text.splitlines()[-1] == ".ends cell"
+    assert ".ends cell" in text.splitlines()
 
 
 def test_numbers_with_scale_suffixes():
