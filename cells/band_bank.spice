@@ -67,7 +67,7 @@ xno gate onb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * c3 and c4) and the unit count; vm=1e-6 leaves them a millionth of a unit's gate. Their
 * mismatch is off, because the kit divides it by sqrt(vm): at 1e-6 it would make their gate
 * capacitance negative in about half of the samples, and its inner node then runs away.
-.subckt varactor_count gate well sub w=1 l=0.18 units=1
-.param MC_MM_SWITCH=0
+* The switch is a parameter of this subcircuit, which the kit's model inside it takes.
+.subckt varactor_count gate well sub w=1 l=0.18 units=1 MC_MM_SWITCH=0
 xunits gate well sub sky130_fd_pr__cap_var_lvt w={w} l={l} m={units} vm=1e-6
 .ends varactor_count

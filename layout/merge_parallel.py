@@ -19,11 +19,10 @@ MERGED = re.compile(r"^sky130_fd_pr__([np]fet_|cap_var|cap_mim_)")
 
 # The varactor units that carry only the substrate terms and the unit count, as
 # varactor_count in cells/band_bank.spice, whose comment gives the reason for their
-# mismatch switch. The name differs because some benches load both, and ngspice in its
-# HSPICE mode then takes the second one's .param for a parameter that no call gives.
+# mismatch switch. The name differs because some benches load both, and ngspice keeps
+# the first of two definitions under one name.
 COUNT_CELL = "extracted_varactor_count"
-VARACTOR_COUNT = f""".subckt {COUNT_CELL} gate well sub w=1 l=0.18 units=1
-.param MC_MM_SWITCH=0
+VARACTOR_COUNT = f""".subckt {COUNT_CELL} gate well sub w=1 l=0.18 units=1 MC_MM_SWITCH=0
 xunits gate well sub sky130_fd_pr__cap_var_lvt w={{w}} l={{l}} m={{units}} vm=1e-6
 .ends {COUNT_CELL}"""
 JUNCTIONS = ("ad", "as", "pd", "ps")

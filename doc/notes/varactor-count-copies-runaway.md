@@ -13,15 +13,19 @@ puts a pole in the right half-plane on its inner node, with a time constant of t
 (about 1 ps) times the draw, and the node runs off to hundreds of volts within the run.
 
 **Fix:** the copies are a subcircuit of their own, varactor_count in cells/band_bank.spice
-and extracted_varactor_count in the merged netlist, which sets MC_MM_SWITCH to 0 for the
-kit's model inside it. The two names differ because the calib deck loads the schematic of
-band_bank beside the merged netlist, and ngspice in the HSPICE mode that signoff sets took
-the second definition's .param for a parameter that the call did not give ("Mismatch: 4
-formal but 3 actual params", every calib run). They keep vm=1e-6 and carry nothing but the substrate terms, which have no
-mismatch in the kit, the unit count and a millionth of a unit's gate. Every varactor's
-mismatch stays in the vm=240 instance. ngspice takes a .param inside a subcircuit for
-everything instantiated under it, which an AC run of the copies over five seeds confirmed
-(the same 0.56 aF in each).
+and extracted_varactor_count in the merged netlist, with MC_MM_SWITCH=0 as a parameter of
+the subcircuit, which the kit's model instantiated inside it takes in place of the global
+one. They keep vm=1e-6 and carry nothing but the substrate terms, which have no mismatch in
+the kit, the unit count and a millionth of a unit's gate. Every varactor's mismatch stays in
+the vm=240 instance. AC runs of the copies alone over four seeds gave the same 0.56 aF each
+time with the switch, and -1.0 to +0.8 aF without it, both with and without the HSPICE mode
+that signoff sets. The names differ because some benches load the schematic of band_bank
+beside the merged netlist, and ngspice keeps the first of two definitions under one name.
+
+The switch was first a .param line inside the subcircuit. In the HSPICE mode ngspice turns
+such a line into a parameter of the subcircuit, and when the cell is defined twice, as in
+the calib deck and in every schematic run, it stopped with "Mismatch: 4 formal but 3 actual
+params".
 
 A first try with vm=1e-24 and the mismatch left on failed worse: the copies' inner node then
 hangs on 5e-25 S, and even the nominal calib run stopped with "-3.00741e+12 out of range for
