@@ -13,7 +13,7 @@ xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=1 ad=0.812 as=0.812 pd=
 * hang on the diode alone, so the enable kick settles in about 15 ns instead of being
 * held by the filter through every trial.
 xrf ibias filt vss sky130_fd_pr__res_high_po w=0.35 l={lfilt}
-xcf filt vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
+xcf filt vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4 mult=4
 * The join switch is in series with the filter capacitor, so its channel noise reaches
 * the unit gates unfiltered. At slow a standard nfet with its source near 0.85 V and its
 * body at vss is barely on (2 kOhm for 24 um), so both switches are low-Vt and 48 um

@@ -22,9 +22,9 @@ xind a junction ctx junction b cty coupled_inductor
 xrf feed junction vss sky130_fd_pr__res_high_po w=5.73 l={lfeed} m=2
 
 * PAIR
-* npair fingers of wfinger um a device. One 4 um finger gave the highest frequency of the
-* pairs that start at tail code 16 with the BFO's load and detector (make xco-width);
-* 3.7 um and narrower only ring down from the enable step.
+* npair fingers of wfinger um a device. One 3.7 um finger gave the highest frequency of
+* the pairs that start at tail code 31 with the BFO's load and detector (make xco-width);
+* 3.6 um and narrower only ring down from the enable step.
 xp1 a b tail vss sky130_fd_pr__nfet_01v8 w={wfinger} l=0.15 m={npair} mult={npair} ad={0.29*wfinger} as={0.29*wfinger} pd={2*wfinger+0.58} ps={2*wfinger+0.58}
 xp2 b a tail vss sky130_fd_pr__nfet_01v8 w={wfinger} l=0.15 m={npair} mult={npair} ad={0.29*wfinger} as={0.29*wfinger} pd={2*wfinger+0.58} ps={2*wfinger+0.58}
 

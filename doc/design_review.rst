@@ -224,6 +224,18 @@ signoff/bfo_lo.toml`` unless stated otherwise.
        run with both modes present is refused by its period spread.
      - Row xco_advantage at typical on the schematic, with project rows xco_bfo_mode,
        xco_bfo_clean_mode and xco_tail_match; make xco-width and its tables in the README.
+   * - T2
+     - cap_var_lvt with m=240 gave all 240 units of a side one mismatch draw, about 168 fF of
+       sigma against about 11 fF for independent units, so the mismatch samples ran band 7 from
+       3.954 to 4.432 GHz.
+     - Serious
+     - Each side is one instance at vm=240, whose mismatch averages over the units, beside 239
+       copies in varactor_count that carry only the units' substrate terms and the unit count
+       that LVS sums, with their mismatch off (at vm=1e-6 the kit made their gate capacitance
+       negative and transients ran away). The merge writes the same pair for every varactor
+       group and gives merged MIM groups mult; the filter MIM carries mult=4.
+     - Project row bank_mismatch_sigma (16 samples, at most 20 fF a side); row swing_mismatch,
+       whose samples print their frequency; tests/test_merge.py and tests/test_varactor_count.py.
    * - T3
      - The Leeson estimate took the signal power and the loaded Q from the model's r_top (209 Ohm
        at typical, band 7), the slope of swing against total tail current, while F stood on the
@@ -247,6 +259,17 @@ signoff/bfo_lo.toml`` unless stated otherwise.
      - Project row trial_settling, the worst over every firing, at both band ends and every
        corner; row search_cycles; tests/test_measure.py (two trials in both orders, a clock
        ripple, a reset too late).
+   * - T5
+     - The extraction put 102 fF a side between the core-tank nodes and the varactor wells,
+       0.42 fF a unit, where one unit extracted alone has 0.21 fF; any part that duplicates the
+       kit model's own edge and device terms raises silicon above every band figure.
+     - To be shown, then serious
+     - Attributed by layer in Magic: 41 fF a side lie inside the kit's own varactor cells, which
+       the model's device and gate-end terms hold, and 61 fF are our straps, strips and plane,
+       which are real. layout/varactor_cells.py extracts the cells alone and the merge takes
+       their share out; the fixed MIM went from 7.4 to 8.1 um to re-tune the band.
+     - Rows band_low, band_high, band_step and core_band_margin at the three corners; the note on
+       the attribution; tests/test_varactor_cells.py and tests/test_merge.py.
    * - T6
      - With ibias 20% low the search at slow, band 0, ended in fail at code 31; vref 40 mV high
        or ibias 10% low left one code of range.

@@ -15,4 +15,7 @@ capacitance.
 **Fix:** the comparison's BFO carries the least fixed MIM that keeps the lower mode over the
 last 20 ns of an 80 ns run, and the xco bench holds its phase with the project row
 xco_bfo_mode. Note that the least MIM is a transient hold: at 5 fingers, 4.9 and 5.0 um
-hopped to the upper mode before 300 ns, while 5.5 um held (bfo_hold runs).
+hopped to the upper mode before 300 ns, while 5.5 um held (bfo_hold runs). These runs were at
+code 16 with the DAC's earlier, smaller unit. The comparison now runs the BFO at code 3 so that
+it draws xco_ref's current (xco-feed-tail-current), and the sweep is repeated there: the least
+MIM is then 4.0 um at 8 fingers, which also hops before 300 ns, while 4.5 um holds.

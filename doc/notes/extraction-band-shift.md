@@ -12,4 +12,6 @@ units and their gate contacts), 27 fF between x1 and x2, 22 fF to tail_c and 18 
 left the fixed capacitance too much on the varactors' side: band 7 then fell to 4.084 GHz at
 fast while rising at slow, because the extracted wiring does not follow the capacitor corners
 and the varactors move against them. At 7.4 um the band runs of 2026-12-21 give 19, 21 and 32
-MHz of margin at tt, slow and fast.
+MHz of margin at tt, slow and fast. A later attribution by layer (varactor-cells-counted-twice)
+found that the met4 plane adds only 3.8 fF of the 102 fF, and that 41 fF lie inside the kit's
+own varactor cells, which the merge now takes out.
