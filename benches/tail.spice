@@ -34,17 +34,22 @@ set wr_vecnames
 option numdgt=7
 
 * NOISE
-* At codes 16 and 31 with the filter joined. KLU is not used here: it breaks .noise.
-* Each noise run leaves a spectrum and a total plot, so the spectra are noise1 and noise3.
-alterparam nx = 16
+* At codes 8, 16 and 31 with the filter joined. KLU is not used here: it breaks .noise.
+* Each noise run leaves a spectrum and a total plot, so the spectra are noise1, 3 and 5.
+alterparam nx = 8
 reset
 noise v(isum) ifx dec 20 10k 100meg
 setplot noise1
+wrdata tail_noise_c8.txt onoise_spectrum
+alterparam nx = 16
+reset
+noise v(isum) ifx dec 20 10k 100meg
+setplot noise3
 wrdata tail_noise_c16.txt onoise_spectrum
 alterparam nx = 31
 reset
 noise v(isum) ifx dec 20 10k 100meg
-setplot noise3
+setplot noise5
 wrdata tail_noise_c31.txt onoise_spectrum
 setplot const
 
@@ -52,7 +57,7 @@ setplot const
 option klu
 save v(lo_p) v(lo_n) i(vtap)
 foreach b 0 7
-  foreach c 0 16 31
+  foreach c 0 8 16 31
     alterparam band = $b
     alterparam code = $c
     reset

@@ -12,8 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 BANDS = (0, 7)
-CODES = (0, 16, 31)
-NOISE_CODES = (16, 31)
+CODES = (0, 8, 16, 31)
+NOISE_CODES = (8, 16, 31)
 TARGET = 0.585        # differential swing that vref sets, V
 SETTLED = (16e-9, 24e-9)
 OFFSET = 1e6
@@ -36,9 +36,11 @@ def calibrated_segment(swings, target=TARGET):
     The swing is interpolated linearly between the run codes; a target outside the
     runs takes the nearest end segment.
     """
+    if len(swings) != len(CODES):
+        raise measure.MeasureError(f"{len(swings)} swings for {len(CODES)} codes")
     if any(b <= a for a, b in zip(swings[:-1], swings[1:])):
         raise measure.MeasureError("the swing does not rise with the code")
-    segment = 0 if target < swings[1] else 1
+    segment = sum(1 for swing in swings[1:-1] if target >= swing)
     low, high = CODES[segment], CODES[segment + 1]
     code = low + (target - swings[segment]) / (swings[segment + 1] - swings[segment]) * (high - low)
     return segment, code

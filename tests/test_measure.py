@@ -357,22 +357,28 @@ def test_fm_term_of_a_known_case():
     assert tail_post.fm_dbc(4.6e10, 0.21e-9) == pytest.approx(-109.33 + 6.02, abs=0.01)
 
 
-def test_calibrated_segment_on_either_side():
-    assert tail_post.calibrated_segment([0.3, 0.5, 0.8], 0.4) == (0, pytest.approx(8.0))
-    assert tail_post.calibrated_segment([0.3, 0.5, 0.8], 0.65) == (1, pytest.approx(23.5))
-    # a target above full scale keeps the upper segment
-    assert tail_post.calibrated_segment([0.3, 0.4, 0.5], 0.6)[0] == 1
+def test_calibrated_segment_on_every_side():
+    # swings at codes 0, 8, 16 and 31
+    swings = [0.3, 0.4, 0.5, 0.8]
+    assert tail_post.calibrated_segment(swings, 0.35) == (0, pytest.approx(4.0))
+    assert tail_post.calibrated_segment(swings, 0.45) == (1, pytest.approx(12.0))
+    assert tail_post.calibrated_segment(swings, 0.65) == (2, pytest.approx(23.5))
+    # a target outside the runs keeps the nearest end segment
+    assert tail_post.calibrated_segment(swings, 0.9)[0] == 2
+    assert tail_post.calibrated_segment(swings, 0.2)[0] == 0
     with pytest.raises(measure.MeasureError):
-        tail_post.calibrated_segment([0.5, 0.4, 0.8], 0.6)
+        tail_post.calibrated_segment([0.5, 0.4, 0.6, 0.8], 0.6)
+    with pytest.raises(measure.MeasureError):
+        tail_post.calibrated_segment([0.3, 0.5, 0.8], 0.4)
 
 
 def test_pushing_is_the_slope_at_the_code():
-    # f = 4 GHz + 40 MHz/mA x I - 5 MHz/mA^2 x I^2, currents at codes 0, 16 and 31
-    currents = [1e-3, 2e-3, 3.5e-3]
+    # f = 4 GHz + 40 MHz/mA x I - 5 MHz/mA^2 x I^2, currents at codes 0, 8, 16 and 31
+    currents = [1e-3, 1.5e-3, 2e-3, 3.5e-3]
     frequencies = [4e9 + 4e10 * i - 5e12 * i * i for i in currents]
     assert tail_post.pushing(currents, frequencies, 0) == pytest.approx(4e10 - 1e13 * 1e-3)
     assert tail_post.pushing(currents, frequencies, 16) == pytest.approx(4e10 - 1e13 * 2e-3)
     # halfway between codes 16 and 31 the current is 2.75 mA
     assert tail_post.pushing(currents, frequencies, 23.5) == pytest.approx(4e10 - 1e13 * 2.75e-3)
     with pytest.raises(measure.MeasureError):
-        tail_post.pushing([2e-3, 1e-3, 4e-3], frequencies, 8)
+        tail_post.pushing([2e-3, 1e-3, 3e-3, 4e-3], frequencies, 8)
