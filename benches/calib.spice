@@ -47,7 +47,9 @@ vlim lim 0 pwl(0 0 {tlim} 0 {tlim+1n} 1)
 
 .control
 set num_threads=1
-option klu bypass=1
+* Device bypass off: with it on, the tail gate line settled to levels up to 5 mV away from
+* the diode's own while the oscillator ran, and the swing followed it by up to 5%
+option klu bypass=0
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

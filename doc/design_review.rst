@@ -255,7 +255,10 @@ signoff/bfo_lo.toml`` unless stated otherwise.
      - The dump pfet was too weak, so dumped units sat in triode and every code change kicked the
        gate line. It is now twelve fingers. Later trials reset the detector in their first cycle
        and wait four cycles after it; the first trial is eleven cycles. A search takes 39 cycles,
-       45 with the sixth test. The figure reads hold over whole clk periods.
+       45 with the sixth test. The figure reads hold over whole clk periods. The first
+       clean-clone CI run after this found 13.6% at slow, band 7: the calib bench's device
+       bypass had let the gate line wander, so the bench now runs with bypass off, and the
+       detector's reset is 17.5 uA, so that hold comes out of every reset below its new level.
      - Project row trial_settling, the worst over every firing, at both band ends and every
        corner; row search_cycles; tests/test_measure.py (two trials in both orders, a clock
        ripple, a reset too late).

@@ -23,3 +23,5 @@ detector in its first cycle and then waits four cycles (six cycles a trial), and
 is eleven cycles, so the trial counter is 4 bits wide. A search now takes 39 cycles, 45 with the
 sixth test. The row trial_settling takes the worst firing. Runs of 2026-12-21 at tt, band 7,
 and at slow, bands 7 and 0, gave 3.6, 3.2 and 3.4% for their worst trial.
+Those runs had device bypass on; the notes on device bypass and on the second trial's reset
+tell how the clean-clone CI run then found 13.6% and what fixed it.
