@@ -36,10 +36,10 @@ module bfo_lo_analog (
   real vgs_rep    = 0.6343;      // replica Vgs, V
   real cmp_offset = -0.105e-3;   // input offset of the comparator, V
   real t_decide   = 0.652;       // comparator decision time, ns
-  // Not fitted. The search reads the detector 60 ns after each code change and 50 ns
-  // after each reset ends, when the model's hold is within a microvolt of its settled
-  // level; on transistors it is still up to about 1.5 mV short (the calib bench's
-  // trial_missing_mv), so a trial that close to the trip can go either way there.
+  // Not fitted. The search reads the detector 50 ns after each code change and 40 ns
+  // after each reset ends, when the model's hold is within about 5 uV of its settled
+  // level; on transistors it is still up to about 1.5 mV short at ibias 20 uA (the calib
+  // bench's trial_missing_mv), so a trial that close to the trip can go either way there.
   real tau_env    = 1.0;         // envelope time constant, ns
   real tau_acq    = 4.0;         // hold acquisition time constant, ns
   real reset_drop = 0.1;         // hold below its settled level while det_rst is high, V
