@@ -166,7 +166,8 @@ signoff/bfo_lo.toml`` unless stated otherwise.
      - KLU and device bypass in every transient bench, the logic's pin buffers dropped (the
        bridges stand for its output cells), a tail DAC with 47 fewer devices, enable 10 ns
        earlier in the calib and start-up runs, the xco bench split into five runs of one
-       oscillator each, and the extracted core's fingers merged for simulation.
+       oscillator each, and the extracted core's fingers merged for simulation. The calib
+       bench turned device bypass off again under T4.
      - make times, and the clean-clone CI time recorded in the README.
    * - D5
      - The first trial was read as firing with 21.6% of its acquisition step missing.
@@ -216,14 +217,16 @@ signoff/bfo_lo.toml`` unless stated otherwise.
      - Serious
      - The xco bench compares the highest frequency of each topology at the same tail current:
        xco_ref fed through about 170 Ohm of poly at its winding junction so that its tank stays
-       balanced, one 4 um finger a side, at code 31, where its compliance limits it to about
-       2.1 mA; and the BFO without bank or varactor at code 4, which gives it the same current,
+       balanced, one 3.7 um finger a side, at code 31, where its compliance limits it to about
+       2.0 mA; and the BFO without bank or varactor at code 3, which gives it the same current,
        eight fingers a device, with the least fixed MIM between x1 and x2 that keeps its lower
        mode over the last 20 ns of an 80 ns run (4.0 um, 34 fF). Both are sized by make
        xco-width. A run counts as started only if its swing holds over the window, and a BFO
        run with both modes present is refused by its period spread.
      - Row xco_advantage at typical on the schematic, with project rows xco_bfo_mode,
-       xco_bfo_clean_mode and xco_tail_match; make xco-width and its tables in the README.
+       xco_bfo_clean_mode and xco_tail_match; make xco-width and its tables in the README. The
+       clean-clone CI run on bdeabdb gave +41.7% (7.167 against 5.057 GHz, tail currents 1.973
+       and 1.995 mA).
    * - T2
      - cap_var_lvt with m=240 gave all 240 units of a side one mismatch draw, about 168 fF of
        sigma against about 11 fF for independent units, so the mismatch samples ran band 7 from
