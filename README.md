@@ -146,7 +146,7 @@ times of the day).
 | bfo_lo | calib | 23 (16 of them mismatch samples, 1 at the reference tolerance) | 222 | 228 | 30 |
 | bfo_lo | bank_mismatch | 16 mismatch samples | 8 | 7 | default |
 | bfo_lo | xco | 1 | 293 | 293 | 15 |
-| bfo_lo | tail | 3 | 230 | 231 | 10 |
+| bfo_lo | tail | 3 | 202 | 203 | 12 |
 | bfo_lo | model | 3 | 316 | 323 | 20 |
 | bfo_lo | noise | 3, and 3 more for the fault | 157 | 158 | 10 |
 | bfo_lo | logic | 1, and 1 more for the fault | 5 | 4 | default |
@@ -154,19 +154,22 @@ times of the day).
 | bfo_core | core | 3 | 112 | 112 | 10 |
 
 `make times` ran the calib bench at band 0 together with the reference row's combination
-(band 0, ibias 16 uA, vref 40 mV high); the table gives half of the two runs. The calib and
-model rows were measured again after the calib bench turned device bypass off, with the same
-command lines as `make times` (2026-12-21, commit f77467f): calib with `make reference-range`
-on seven other cores (443.8 CPU-seconds for the two runs), the model bench beside the last two runs
-of that sweep and then alone. Before that change, on the loaded machine, the two calib runs took 658
-CPU-seconds. Every run alone stays within half of its time-out. The last clean-clone CI run, of 2026-12-21 (.ci/run
-with an empty HOME on commit bdeabdb, both configurations side by side with -j 8 on this 8-core
-machine with nothing else running), took 28.7 minutes of wall time (1719 s) and 179 minutes of
-CPU time (10585 s user and 152 s system), with exit status 0. The run before it, on commit
-1b7ecf6, failed trial_settling after 36.4 minutes (doc/notes has the cause). The faults run after
-the benches, with less parallel work, and took the last 3.4 minutes. On a 2-core machine the
-same CPU time would need about 90 minutes at best, most of it in the 23 whole-circuit calib
-runs (16 of them the locked mismatch samples); this has not been run.
+(band 0, ibias 16 uA, vref 40 mV high); the table gives half of the two runs. The calib, model
+and tail rows were measured again after the calib bench turned device bypass off, with the
+same command lines as `make times` (2026-12-21, on the design of commit f77467f): calib with
+`make reference-range` on seven other cores (443.8 CPU-seconds for the two runs; before the
+change, on the loaded machine, 658), the model bench beside the last two runs of that sweep and
+then alone, and the tail bench, with its code-8 runs, alone. Every run alone stays within half
+of its time-out.
+
+The last clean-clone CI run, of 2026-12-21 (.ci/run with an empty HOME on commit bdeabdb, both
+configurations side by side with -j 8 on this 8-core machine with nothing else running), took
+28.7 minutes of wall time (1719 s) and 179 minutes of CPU time (10585 s user and 152 s system),
+with exit status 0. The run before it, on commit 1b7ecf6, failed trial_settling after 36.4
+minutes (doc/notes has the cause). The faults run after the benches, with less parallel work,
+and took the last 3.4 minutes. On a 2-core machine the same CPU time would need about 90
+minutes at best, most of it in the 23 whole-circuit calib runs (16 of them the locked mismatch
+samples); this has not been run.
 
 ## Blocks
 
