@@ -165,7 +165,7 @@ of its time-out.
 The last clean-clone CI run, of 2026-12-21 (.ci/run with an empty HOME on commit bdeabdb, both
 configurations side by side with -j 8 on this 8-core machine with nothing else running), took
 28.7 minutes of wall time (1719 s) and 179 minutes of CPU time (10585 s user and 152 s system),
-with exit status 0. The run before it, on commit 1b7ecf6, failed trial_settling after 36.4
+with exit status 0. The run before it, on commit b908b8c, failed trial_settling after 36.4
 minutes (doc/notes has the cause). The faults run after the benches, with less parallel work,
 and took the last 3.4 minutes. On a 2-core machine the same CPU time would need about 90
 minutes at best, most of it in the 23 whole-circuit calib runs (16 of them the locked mismatch

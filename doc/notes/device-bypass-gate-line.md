@@ -1,10 +1,10 @@
 # Device bypass let the tail gate line wander while the oscillator ran
 
-**Seen:** the clean-clone CI run of 2026-12-21 (commit 1b7ecf6) failed trial_settling with
-13.6% at slow, band 7 (fifth trial, 10.3 mV of hold still missing), where the runs recorded in
-the note on trial settling had given 3.2%. A rerun of that calib deck that also saved the gate
-line, the dump node and the tail nodes showed the gate line moving from 0.8507 to 0.8601 V
-between trials, each time with a 20 to 25 ns time constant, and the swing following it by up
+**Seen:** the CI run of 2026-12-21 on commit b908b8c failed trial_settling with 13.6% at slow,
+band 7, where the runs recorded in the note on trial settling had given 3.2%. `signoff sim` of
+that case gave the same 13.6%, in the fifth trial, with 10.3 mV of hold still missing. A rerun
+of that calib deck that also saved the gate line, the dump node and the tail nodes showed the
+gate line moving from 0.8507 to 0.8601 V between trials, each time with a 20 to 25 ns time constant, and the swing following it by up
 to 5%. A DC operating point of tail_dac alone gives 0.8556 V at every code.
 
 **Cause:** the benches ran with `option bypass=1`, under which ngspice reuses a device's last

@@ -4,7 +4,7 @@
 worst firing at slow, band 7 was still the second trial at 5.8%: 0.6 mV of hold missing on a
 10.5 mV acquisition step. With ibias 16 uA and vref 40 mV high it was 13.1% (2.2 mV on about
 17 mV). Every other trial of the six runs at both band ends and every corner stayed within
-2.4% at 20 uA and 4.5% at 16 uA (calib runs of 2026-12-21 on the design of commit 1b7ecf6 with
+2.4% at 20 uA and 4.5% at 16 uA (calib runs of 2026-12-21 on the design of commit b908b8c with
 bypass off).
 
 **Cause:** the second trial moves the code from 15 to 7 or 23, the largest step of the search.
