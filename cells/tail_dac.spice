@@ -6,20 +6,36 @@
 * also the bias of the detector sinks.
 xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 
+* GATE-LINE DRIVER
+* A copy of the diode at six times its current drives the unit gates during the search
+* and the filter at all times, so the filter capacitor charges about 100 ns after
+* power-up instead of the 14 us that the resistor alone takes. xrm and each xrd finger
+* are the same device at the same current, so vbias sits within a few millivolts of the
+* diode, and what is left is a gain error of the DAC that the search takes up. L = 2 um
+* and low-Vt pfets keep the drains of xrm and xrd within 0.3 V of each other at every
+* corner. Six copies load the line with 11 pF and still settle it faster than the diode
+* settled the unit gates alone.
+xrm pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=2 ad=1.62 as=1.62 pd=11.78 ps=11.78
+xrp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xro vbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=6 mult=6 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xrd vbias vbias vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=2 m=6 mult=6 ad=1.62 as=1.62 pd=11.78 ps=11.78
+
 * GATE-LINE FILTER
-* 2 MOhm and 7.2 pF (14 us) take the noise of ibias, of the diode and of the resistor
-* itself to a few nV/rtHz at 1 MHz. The capacitor is charged from the diode all the
-* time and joins the unit gates only once done is high. During the search the gates
-* hang on the diode alone, so the enable kick settles in about 15 ns instead of being
-* held by the filter through every trial.
-xrf ibias filt vss sky130_fd_pr__res_high_po w=0.35 l={lfilt}
+* 2 MOhm and 7.2 pF (14 us) take the noise of ibias, of the driver and of the resistor
+* itself to a few nV/rtHz at 1 MHz. xsp holds the capacitor on vbias until done, and
+* the capacitor joins the unit gates only once done is high, when both sit at vbias.
+* During the search the gates hang on vbias alone, so the enable kick settles in about
+* 15 ns instead of being held by the filter through every trial. xsp is about 2 kOhm, 15
+* ns with the capacitor.
+xrf vbias filt vss sky130_fd_pr__res_high_po w=0.35 l={lfilt}
 xcf filt vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4 mult=4
+xsp filt done_b vbias vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The join switch is in series with the filter capacitor, so its channel noise reaches
 * the unit gates unfiltered. At slow a standard nfet with its source near 0.85 V and its
 * body at vss is barely on (2 kOhm for 24 um), so both switches are low-Vt and 48 um
-* (about 170 Ohm). The switch that leaves the diode has the same size, so their channel
+* (about 170 Ohm). The switch that leaves the driver has the same size, so their channel
 * charges cancel on the gates. Each is written as the twelve 4 um fingers it is drawn with.
-xsd vgate done_b ibias vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsd vgate done_b vbias vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsf vgate done filt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpd done_b done vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnd done_b done vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
