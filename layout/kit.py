@@ -34,6 +34,7 @@ MET5 = (72, 20)
 CAPM = (89, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
+LVTN = (125, 44)
 BOUNDARY = (235, 4)
 
 METALS = ["li", "met1", "met2", "met3", "met4", "met5"]

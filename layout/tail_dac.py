@@ -659,10 +659,12 @@ FILTER_PITCH = 2.3      # an xsd finger beside an xsf finger
 
 def draw_filter(top, devices, vgate_x, y_ring, straps):
     """Reference diode, filter switches and done inverter under the array's lower edge."""
-    size = {name: devices[("tail_dac", name)] for name in ("xref", "xsd", "xsf", "xnd", "xpd")}
+    size = {name: devices[("tail_dac", name)] for name in ("xref", "xsd", "xsf", "xsp", "xnd", "xpd")}
     count, finger = fingers(size["xsd"], FILTER_FINGER)
     if fingers(size["xsf"], FILTER_FINGER) != (count, finger):
         raise ValueError("xsd and xsf differ in size")
+    if fingers(size["xsp"], FILTER_FINGER) != (1, finger):
+        raise ValueError("xsp must be one finger as wide as those of xsd")
     y_diff = kit.snap(y_ring - 0.53)
 
     def place(name, x, width, kind="nfet_01v8"):
@@ -680,27 +682,36 @@ def draw_filter(top, devices, vgate_x, y_ring, straps):
     # filter switches, each xsd finger beside an xsf finger with the vgate strips joined
     step = min(1.2, (finger - 0.8) / 2)
     y_vgate = kit.snap(y_diff - 0.4)
-    y_ibias = kit.snap(y_vgate - step)
+    y_vbias = kit.snap(y_vgate - step)
     y_filt = kit.snap(y_vgate - 2 * step)
     y_doneb = kit.snap(y_diff - finger - 0.9)
     y_done = kit.snap(y_doneb - 0.6)
     cells = [kit.snap(x_ref + 2.2 + FILTER_PITCH * k) for k in range(count)]
-    ibias, filt, done_pads = [centre(ref_d)[0]], [], []
+    vbias, filt, done_pads, doneb_pads = [], [], [], []
     for xc in cells:
         sd = place("xsd", xc - 0.57, finger, kind="nfet_01v8_lvt")
         sf = place("xsf", xc + 0.57, finger, kind="nfet_01v8_lvt")
         (sd_s, sd_d), (sf_d, sf_s) = sd.strips(), sf.strips()
         kit.rect(top, kit.MET1, sd_d[0], y_vgate - 0.16, sf_d[2], y_vgate + 0.16)
         via1(top, xc, y_vgate)
-        ibias.append(centre(sd_s)[0])
+        vbias.append(centre(sd_s)[0])
         filt.append(centre(sf_s)[0])
-        pad = sd.pads()[0]
-        kit.rect(top, kit.MET1, pad[0], y_doneb - 0.16, pad[2], pad[3])
-        via1(top, centre(pad)[0], y_doneb, horizontal=False)
+        doneb_pads.append(sd.pads()[0])
         done_pads.append(sf.pads()[0])
 
+    # precharge switch after the last cell, vbias on its left strip and filt on its right
+    x_sp = kit.snap(cells[-1] + 1.71)
+    sp = place("xsp", x_sp, finger, kind="nfet_01v8_lvt")
+    sp_s, sp_d = sp.strips()
+    vbias.append(centre(sp_s)[0])
+    filt.append(centre(sp_d)[0])
+    doneb_pads.append(sp.pads()[0])
+    for pad in doneb_pads:
+        kit.rect(top, kit.MET1, pad[0], y_doneb - 0.16, pad[2], pad[3])
+        via1(top, centre(pad)[0], y_doneb, horizontal=False)
+
     # done inverter and its well tap
-    x_nd = kit.snap(cells[-1] + 2.2)
+    x_nd = kit.snap(x_sp + 1.63)
     x_pd = kit.snap(x_nd + 1.5)
     nd = place("xnd", x_nd, size["xnd"]["w"])
     pd = place("xpd", x_pd, size["xpd"]["w"], kind="pfet_01v8")
@@ -721,11 +732,13 @@ def draw_filter(top, devices, vgate_x, y_ring, straps):
     kit.rect(top, kit.MET2, vgate_x - 0.2, y_vgate - 0.15, vgate_x + 0.2, y_ring + 0.5)
     kit.rect(top, kit.MET2, vgate_x - 0.2, y_vgate - 0.15, cells[-1] + 0.16, y_vgate + 0.15)
 
-    # ibias and filt across the strips
-    for y, xs in ((y_ibias, ibias), (y_filt, filt)):
+    # vbias and filt across the strips; ibias leaves the diode's drain at the vbias height
+    for y, xs in ((y_vbias, vbias), (y_filt, filt)):
         kit.rect(top, kit.MET2, min(xs) - 0.13, y - 0.15, max(xs) + 0.13, y + 0.15)
         for x in xs:
             via1(top, x, y, horizontal=False)
+    x_ibias = centre(ref_d)[0]
+    via1(top, x_ibias, y_vbias, horizontal=False)
 
     # done_b under the switches, done below it
     y_ndb = kit.snap(y_diff - 0.25)
@@ -737,25 +750,159 @@ def draw_filter(top, devices, vgate_x, y_ring, straps):
     for pad in done_pads:
         kit.rect(top, kit.MET1, pad[0], y_done - 0.13, pad[2], pad[3])
     kit.rect(top, kit.MET1, done_pads[0][0], y_done - 0.13, done_pads[-1][2], y_done + 0.13)
-    done_x = kit.snap((cells[-1] + 0.57 + x_nd) / 2)
+    done_x = kit.snap((x_sp + x_nd) / 2)
     via1(top, done_x, y_done)
 
-    # filt down to the capacitor's top plates, clear of the vss straps
-    y_bridge = kit.snap(y_done - 1.0)
+    # filt onto met4 at a strip clear of the vss straps, for the riser to the capacitor
     x_f = max(filt, key=lambda x: min(abs(x - strap) for strap in straps))
     if min(abs(x_f - strap) for strap in straps) < 1.05:
         raise ValueError("no filt strip clear of the vss straps")
     stack(top, "met2", "met4", x_f, y_filt)
-    kit.rect(top, kit.MET4, x_f - 0.21, y_bridge, x_f + 0.21, y_filt)
-    return {"y_bridge": y_bridge, "y_vdd": y_vdd, "x_tap": x_tap, "ibias": (min(ibias) - 0.13, y_ibias),
-            "done": (done_x, y_done)}
+    return {"floor": kit.snap(y_done - 0.13), "y_vdd": y_vdd, "x_tap": x_tap, "ibias": (x_ibias, y_vbias),
+            "vbias": (vbias, y_vbias), "filt": (x_f, y_filt), "done": (done_x, y_done)}
 
 
-def draw_capacitor(top, devices, y_bridge, ibias):
+# GATE-LINE DRIVER
+
+DRIVER_GAP = 0.5        # between the diffusions of one row
+WELL_GAP = 1.0          # nfet row to pfet row, across the n-well edge
+
+
+def driver_row(top, kind, group, single, y_top, contacts, x_mid=None, x_left=None):
+    """A one-finger device between the two halves of a group's fingers, diffusion tops at
+    y_top, centred on x_mid or starting at x_left. Returns the left half, the middle device
+    and the right half."""
+    count, width = fingers(group, group["w"], even=True)
+    half = device(kind, w=width, l=group["l"], nf=count // 2, guard=0, **contacts)
+    middle = device(kind, w=single["w"], l=single["l"], nf=1, guard=0, **contacts)
+    reach = [(b[2] - b[0]) / 2 for b in (kit.shapes(half, kit.DIFF)[0], kit.shapes(middle, kit.DIFF)[0])]
+    offset = kit.snap(reach[1] + DRIVER_GAP + reach[0])
+    if x_mid is None:
+        x_mid = kit.snap(x_left + offset + reach[0])
+    return (Placed(top, half, x_mid - offset, y_top - width / 2),
+            Placed(top, middle, x_mid, y_top - single["w"] / 2),
+            Placed(top, half, x_mid + offset, y_top - width / 2))
+
+
+def split(left, middle, right):
+    """Drain and source strips of a driver row. The halves face the middle device with a
+    source, and the middle device has its source on the left."""
+    strips = [left.strips(), middle.strips(), right.strips()]
+    drains = strips[0][0::2] + [strips[1][1]] + strips[2][1::2]
+    sources = strips[0][1::2] + [strips[1][0]] + strips[2][0::2]
+    return drains, sources
+
+
+def draw_driver(top, devices, lower, straps):
+    """xrm between the halves of xrd and xrp between the halves of xro, in a band under the
+    filter switches with the nfets on the left, under the diode.
+
+    Returns the height for the capacitor's top-plate bridge, the left end of the vbias line
+    and the right end and height of the well tap.
+    """
+    size = {name: devices[("tail_dac", name)] for name in ("xrm", "xrp", "xro", "xrd")}
+    y_floor = lower["floor"]
+    x_ibias, y_line = lower["ibias"]
+    y_n = kit.snap(y_floor - 0.8)              # nfet diffusion tops, gate contacts above
+    y_p = kit.snap(y_floor - 1.2)              # pfet diffusion tops, well tap above
+    y_vbias = kit.snap(y_n - 1.0)
+    y_pbias = kit.snap(y_n - 3.0)
+
+    # nfet row, xrm under the diode's drain
+    n_left, xrm, n_right = driver_row(top, "nfet_01v8", size["xrd"], size["xrm"], y_n,
+                                      {"topc": 1, "botc": 0}, x_mid=x_ibias)
+    n_drains, n_sources = split(n_left, xrm, n_right)
+    n_diff = [b for placed in (n_left, xrm, n_right) for b in placed.shapes(kit.DIFF)]
+    n_x0, n_x1 = min(b[0] for b in n_diff), max(b[2] for b in n_diff)
+    n_bottom = min(b[1] for b in n_diff)
+    kit.rect(top, kit.NSDM, n_x0 - 0.125, n_bottom - 0.125, n_x1 + 0.125, y_n + 0.125)
+
+    # xrd gates joined to their drains over each half
+    for placed in (n_left, n_right):
+        pads = placed.pads()
+        own = [b for b in placed.strips() if b in n_drains]
+        x0, x1 = min([b[0] for b in pads + own]), max([b[2] for b in pads + own])
+        kit.rect(top, kit.MET1, x0, pads[0][1], x1, pads[0][3])
+        for strip in own:
+            kit.rect(top, kit.MET1, strip[0], strip[3] - 0.05, strip[2], pads[0][3])
+
+    # ibias from the diode down to the xrm gate
+    pad = xrm.pads()[0]
+    via1(top, x_ibias, centre(pad)[1])
+    kit.rect(top, kit.MET2, x_ibias - 0.13, centre(pad)[1], x_ibias + 0.13, y_line)
+
+    # substrate tap under the nfets, tied to the vss straps that cross it
+    y_tap = kit.snap(n_bottom - 0.4)
+    tap(top, n_x0, y_tap - 0.41, n_x1, y_tap)
+    for strip in n_sources:
+        kit.rect(top, kit.MET1, strip[0], y_tap - 0.05, strip[2], strip[1] + 0.05)
+    for x in straps:
+        if n_x0 + 0.5 <= x <= n_x1 - 0.5:
+            stack(top, "met1", "met3", x, y_tap - 0.205, width=1.0)
+
+    # pfet row in its own well, past the nfets
+    p_left, xrp, p_right = driver_row(top, "pfet_01v8_lvt", size["xro"], size["xrp"], y_p,
+                                      {"topc": 0, "botc": 1}, x_left=n_x1 + WELL_GAP)
+    p_drains, p_sources = split(p_left, xrp, p_right)
+    p_diff = [b for placed in (p_left, xrp, p_right) for b in placed.shapes(kit.DIFF)]
+    p_x0, p_x1 = min(b[0] for b in p_diff), max(b[2] for b in p_diff)
+    p_bottom = min(b[1] for b in p_diff)
+    kit.rect(top, kit.PSDM, p_x0 - 0.125, p_bottom - 0.125, p_x1 + 0.125, y_p + 0.125)
+    kit.rect(top, kit.LVTN, p_x0 - 0.18, p_bottom - 0.18, p_x1 + 0.18, y_p + 0.18)
+    y_well = kit.snap(y_floor - 0.3)
+    tap(top, p_x0, y_well - 0.41, p_x1, y_well, kind="n")
+    kit.rect(top, kit.NWELL, p_x0 - 0.3, p_bottom - 0.5, p_x1 + 0.3, y_well + 0.3)
+    for strip in p_sources:
+        kit.rect(top, kit.MET1, strip[0], strip[3] - 0.05, strip[2], y_well - 0.36)
+
+    # pfet gates joined under the row, and to the xrp drain
+    pads = [pad for placed in (p_left, xrp, p_right) for pad in placed.pads()]
+    kit.rect(top, kit.MET1, min(b[0] for b in pads), pads[0][1], max(b[2] for b in pads), pads[0][3])
+    xrp_drain = xrp.strips()[1]
+    kit.rect(top, kit.MET1, xrp_drain[0], pads[0][1], xrp_drain[2], xrp_drain[1] + 0.05)
+
+    # pbias from the xrm drain to the xrp drain
+    xs = [centre(xrm.strips()[1])[0], centre(xrp_drain)[0]]
+    kit.rect(top, kit.MET2, xs[0] - 0.13, y_pbias - 0.15, xs[1] + 0.13, y_pbias + 0.15)
+    for x in xs:
+        via1(top, x, y_pbias, horizontal=False)
+
+    # vbias across the nfet and pfet drains
+    n_xs = [centre(b)[0] for b in n_drains if b not in xrm.strips()]
+    p_xs = [centre(b)[0] for b in p_drains if b not in xrp.strips()]
+    xs = n_xs + p_xs
+    kit.rect(top, kit.MET2, min(xs) - 0.13, y_vbias - 0.15, max(xs) + 0.13, y_vbias + 0.15)
+    for x in xs:
+        via1(top, x, y_vbias, horizontal=False)
+
+    # vbias up to the filter switches on met3, between two straps and clear of the filt riser
+    # The riser takes the point that is furthest, in proportion, from the nearest via1 (0.3
+    # um), the filt stack (0.8 um) and the centre of a 1 um strap (1.1 um).
+    upper, y_upper = lower["vbias"]
+    low, high = max(min(upper), min(xs)), min(max(upper), max(xs))
+    vias = upper + xs
+
+    def clearance(x):
+        return min(min(abs(x - a) for a in vias) / 0.3, abs(x - lower["filt"][0]) / 0.8,
+                   min(abs(x - strap) for strap in straps) / 1.1)
+
+    x_up = max((kit.snap(low + 0.05 * k) for k in range(int((high - low) / 0.05))), key=clearance)
+    if clearance(x_up) < 1:
+        raise ValueError(f"no room for the vbias riser between {low} and {high}")
+    via2(top, x_up, y_upper)
+    via2(top, x_up, y_vbias)
+    kit.rect(top, kit.MET3, x_up - 0.2, y_vbias, x_up + 0.2, y_upper)
+
+    bottom = min(p_bottom - 0.5, pads[0][1], y_tap - 0.41 - 0.125)
+    return {"bridge": kit.snap(bottom - 0.6), "vbias": (min(xs) - 0.13, y_vbias),
+            "vdd": (p_x1, y_well - 0.41, y_well)}
+
+
+def draw_capacitor(top, devices, y_bridge, ibias, vbias):
     """Filter capacitor units two abreast with the filter resistor under the left column.
 
-    ibias is the left end of the ibias wire over the filter switches, which is taken on
-    to the resistor and the port.
+    ibias is the diode's drain, which is taken on to the port, and vbias the left end of
+    the driver's vbias line, which is taken down to the resistor.
     """
     cap = devices[("tail_dac", "xcf")]
     mim = device("cap_mim_m3_1", w=cap["w"], l=cap["l"])
@@ -783,7 +930,8 @@ def draw_capacitor(top, devices, y_bridge, ibias):
     res = device("res_high_po_0p35", w=0.35, l=kit.snap(length / segments), nx=segments, snake=1, guard=0)
     (bx0, by0), (bx1, by1) = res.bounding_box()
     x_end = kit.snap(sheet[0] - 1.6)     # 1.2 um from the bottom plate, 1.34 um from capm
-    ibias_x = kit.snap(x_end - 1.0)
+    vbias_x = kit.snap(x_end - 1.0)
+    ibias_x = kit.snap(vbias_x - 0.7)
     left, top_edge = kit.snap(x_end - 0.7), kit.snap(y_plate - 0.2)
     ox, oy = kit.snap(left - by0), kit.snap(top_edge + bx0)
     top.add(gdstk.Reference(res, (ox, oy), rotation=-math.pi / 2))
@@ -795,7 +943,9 @@ def draw_capacitor(top, devices, y_bridge, ibias):
     stack(top, "li", "met4", x_end, centre(high)[1])
     kit.rect(top, kit.MET4, x_end - 0.21, centre(high)[1], x_end + 0.21, y_bridge + 0.3)
     stack(top, "li", "met2", x_end, centre(low)[1])
-    kit.rect(top, kit.MET2, ibias_x - 0.2, centre(low)[1] - 0.15, x_end, centre(low)[1] + 0.15)
+    kit.rect(top, kit.MET2, vbias_x - 0.2, centre(low)[1] - 0.15, x_end, centre(low)[1] + 0.15)
+    kit.rect(top, kit.MET2, vbias_x - 0.2, centre(low)[1] - 0.15, vbias_x + 0.2, vbias[1] + 0.15)
+    kit.rect(top, kit.MET2, vbias_x - 0.2, vbias[1] - 0.15, vbias[0], vbias[1] + 0.15)
     kit.rect(top, kit.MET2, ibias_x - 0.2, ibias[1] - 0.15, ibias[0], ibias[1] + 0.15)
 
     # top-plate bridge
@@ -826,9 +976,13 @@ def draw():
     right = sorted(x for x in gaps if x > 1.0)[0::2]
     straps = [-x for x in right] + right
 
-    # filter under the array
+    # filter and driver under the array, capacitor under both
     lower = draw_filter(top, devices, array["vgate_x"], ring[1], straps)
-    cap = draw_capacitor(top, devices, lower["y_bridge"], lower["ibias"])
+    driver = draw_driver(top, devices, lower, straps)
+    y_bridge = driver["bridge"]
+    x_f, y_f = lower["filt"]
+    kit.rect(top, kit.MET4, x_f - 0.21, y_bridge, x_f + 0.21, y_f)
+    cap = draw_capacitor(top, devices, y_bridge, lower["ibias"], driver["vbias"])
     for x in straps:
         kit.rect(top, kit.MET3, x - 0.5, cap["plate"][3] - 0.5, x + 0.5, array["buses"][-1] + 0.3)
         for y in array["buses"]:
@@ -852,6 +1006,9 @@ def draw():
     kit.cut_array(top, "met1", x_vdd - 1.0, rows.vdd[0], x_vdd + 1.0, rows.vdd[1])
     kit.rect(top, kit.MET1, lower["x_tap"], lower["y_vdd"] - 0.25, x_vdd + 1.0, lower["y_vdd"] + 0.25)
     kit.cut_array(top, "met1", x_vdd - 1.0, lower["y_vdd"] - 0.25, x_vdd + 1.0, lower["y_vdd"] + 0.25)
+    x_well, y0, y1 = driver["vdd"]
+    kit.rect(top, kit.MET1, x_well, y0, x_vdd + 1.0, y1)
+    kit.cut_array(top, "met1", x_vdd - 1.0, y0, x_vdd + 1.0, y1)
 
     # bottom ports of the filter
     ports["ibias"] = kit.rect(top, kit.MET2, ibias_x - 0.2, y_bottom, ibias_x + 0.2, cap["ibias_top"] + 0.15)

@@ -210,7 +210,7 @@ averages over its units, beside N-1 copies in varactor_count that carry only the
 substrate terms and the unit count that LVS sums. And Magic counts about 41 fF a side inside
 the kit's own varactor cells, which the kit's model already holds: layout/varactor_cells.py
 extracts those cells alone, and the merge takes their share out of the capacitors between the
-same nets (doc/notes has the attribution). The core is 75.6 by 303 um: the pair next to the
+same nets (doc/notes has the attribution). The core is 76.3 by 313 um: the pair next to the
 inductor at the top, the bank under it and the DAC with its filter at the bottom.
 
 ![bfo_core layout](doc/bfo_core_layout.png)

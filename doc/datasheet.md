@@ -320,7 +320,7 @@ is their mend.
 
 ![bfo_core layout](bfo_core_layout.png)
 
-bfo_core is 75.6 by 303 um: the pairs next to the inductor at the top, the band bank under them
+bfo_core is 76.3 by 313 um: the pairs next to the inductor at the top, the band bank under them
 and the tail DAC with its filter at the bottom. It passes LVS in signoff; its DRC is clean in
 KLayout's deck, and Magic's licon.16 marks every varactor gate, as it does on the kit's own
 generated varactor (README).
