@@ -19,7 +19,7 @@ xcore x1 x2 lo_p lo_n ibias osc_en done code4 code3 code2 code1 code0
 
 * LOAD AND DETECTOR
 xload lo_p lo_n mix_p mix_n vdd vss load_cs
-* the detector sinks mirror the tail DAC's gate line, which is the ibias net
+* the detector sinks mirror the reference diode on the ibias net
 xdet lo_p lo_n vref det_rst hold rep ibias vdd vss peak_det
 xcmp hold rep clk cmp_en cmp vdd vss strongarm
 

@@ -18,9 +18,9 @@ xch hold vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcr rep vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * SINKS
-* 0.8 um at L = 1 um on the tail gate line: 5.7 uA at 7.1 uA/um. The sink sets both
-* the droop (5.7 uA / 0.88 pF = 1.6 mV in 250 ps, worst at ff) and the final settling
-* constant C n Vt / I (about 8 ns), whose product is fixed at n Vt x 250 ps.
+* 0.8 um at L = 1 um on the reference diode (vbn is ibias): 5.7 uA at 7.1 uA/um. The sink
+* sets both the droop (5.7 uA / 0.88 pF = 1.6 mV in 250 ps, worst at ff) and the final
+* settling constant C n Vt / I (about 8 ns), whose product is fixed at n Vt x 250 ps.
 xsh hold vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
 xsr rep vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
 
@@ -30,7 +30,7 @@ xsr rep vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.23 as=0.23 pd=2.18 ps
 * trials in the calib runs at both band ends and every corner, with ibias 20 uA and with
 * 16 uA and vref 40 mV high (145 mV, code 15 to 7, slow, band 7, 20 uA), so hold
 * re-acquires from below. A deeper reset slows the re-acquisition at an unchanged swing:
-* 3 um took it to 20.7 ns at slow against the 20 ns of detector_acquire. The tail gate line
+* 3 um took it to 20.7 ns at slow against the 20 ns of detector_acquire. The bias line
 * is never switched.
 xrmh nrh vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xrmr nrr vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58

@@ -5,10 +5,14 @@
 * ibias (20 uA) into a diode at gm/ID 8, L = 1 um: 7.2 uA/um, so 2.8 um. The diode is
 * also the bias of the detector sinks.
 xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
+* The detector's reset switches kick ibias through their mirrors' drains, by about 15 mV
+* on the bare line, and the trials that follow settle worse. Ten 7 x 8 um gates (4.2 pF)
+* damp the kicks: 2 pF left the worst trial at slow, band 7 at 3.1%, 4 pF at 2.6%.
+xcd vss ibias vss vss sky130_fd_pr__nfet_01v8 w=7 l=8 m=10 mult=10 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * GATE-LINE DRIVER
 * A copy of the diode at six times its current drives the unit gates during the search
-* and the filter at all times, so the filter capacitor charges about 100 ns after
+* and the filter at all times, so the filter capacitor is charged about 150 ns after
 * power-up instead of the 14 us that the resistor alone takes. xrm and each xrd finger
 * are the same device at the same current, so vbias sits within a few millivolts of the
 * diode, and what is left is a gain error of the DAC that the search takes up. L = 2 um
@@ -24,9 +28,9 @@ xrd vbias vbias vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=2 m=6 mult=6 ad=1.62 as=
 * 2 MOhm and 7.2 pF (14 us) take the noise of ibias, of the driver and of the resistor
 * itself to a few nV/rtHz at 1 MHz. xsp holds the capacitor on vbias until done, and
 * the capacitor joins the unit gates only once done is high, when both sit at vbias.
-* During the search the gates hang on vbias alone, so the enable kick settles in about
-* 15 ns instead of being held by the filter through every trial. xsp is about 2 kOhm, 15
-* ns with the capacitor.
+* During the search the gates hang on vbias alone, so the enable kick settles within the
+* first trial instead of being held by the filter through every trial. xsp is about
+* 2 kOhm, 15 ns with the capacitor.
 xrf vbias filt vss sky130_fd_pr__res_high_po w=0.35 l={lfilt}
 xcf filt vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4 mult=4
 xsp filt done_b vbias vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
