@@ -25,7 +25,7 @@ vt2 therm2 0 {(band<5)*vdd}
 vt1 therm1 0 {(band<6)*vdd}
 vt0 therm0 0 {(band<7)*vdd}
 
-xcore x1 x2 y1 y2 ibias osc_en done code4 code3 code2 code1 code0
+xcore x1 x2 y1 y2 ibias vbias osc_en done code4 code3 code2 code1 code0
 + therm6 therm5 therm4 therm3 therm2 therm1 therm0 vdd 0 bfo_core
 
 * Both sides are driven in antiphase, as the tank drives them, so that vmid stays at AC

@@ -25,7 +25,7 @@ vx3 x3 0 dc {(floor(nx/8)-2*floor(nx/16))*vdd} pwl(0 0 100n 0 100.1n {vdd} 150n 
 vx2 x2 0 dc {(floor(nx/4)-2*floor(nx/8))*vdd} pwl(0 0 100n 0 100.1n {vdd} 200n {vdd} 200.1n 0 250n 0 250.1n {vdd})
 vx1 x1 0 dc {(floor(nx/2)-2*floor(nx/4))*vdd} pwl(0 0 100n 0 100.1n {vdd} 150n {vdd} 150.1n 0 200n 0 200.1n {vdd} 250n {vdd} 250.1n 0)
 vx0 x0 0 dc {(floor(nx/1)-2*floor(nx/2))*vdd} pwl(0 0 100n 0 100.1n {vdd} 250n {vdd} 250.1n 0 300n 0 300.1n {vdd})
-xdacx tcx tbx ibx enx donex x4 x3 x2 x1 x0 vdd 0 tail_dac
+xdacx tcx tbx ibx vbx enx donex x4 x3 x2 x1 x0 vdd 0 tail_dac
 
 .control
 set num_threads=1

@@ -13,7 +13,7 @@ rb vdd ibias 1meg
 vtap vdd taps 0
 xind x1 x2 taps y1 y2 taps coupled_inductor
 xpair x1 x2 y1 y2 tail_c tail_b 0 bfo_pair fingers={fingers}
-xdac tail_c tail_b ibias bfo_en zero code4 code3 code2 code1 code0 vdd 0 tail_dac
+xdac tail_c tail_b ibias vbias bfo_en zero code4 code3 code2 code1 code0 vdd 0 tail_dac
 xload y1 y2 my1 my2 vdd 0 load_cs
 xdet y1 y2 vref zero hold rep ibias vdd 0 peak_det
 cwx1 x1 0 28f

@@ -14,13 +14,13 @@
 * y1 is the end of the buffer winding in phase with x1; lo_p = y1, lo_n = y2. The centre
 * taps are a port of their own, so that a testbench can measure the tank current.
 xind x1 x2 tap lo_p lo_n tap coupled_inductor khalf={khalf}
-xcore x1 x2 lo_p lo_n ibias osc_en done code4 code3 code2 code1 code0
+xcore x1 x2 lo_p lo_n ibias vbias osc_en done code4 code3 code2 code1 code0
 + therm6 therm5 therm4 therm3 therm2 therm1 therm0 vdd vss bfo_core
 
 * LOAD AND DETECTOR
 xload lo_p lo_n mix_p mix_n vdd vss load_cs
-* the detector sinks mirror the reference diode on the ibias net
-xdet lo_p lo_n vref det_rst hold rep ibias vdd vss peak_det
+* the detector sinks mirror the tail DAC's gate-line driver
+xdet lo_p lo_n vref det_rst hold rep vbias vdd vss peak_det
 xcmp hold rep clk cmp_en cmp vdd vss strongarm
 
 * WIRE LOADS

@@ -18,7 +18,7 @@ xch hold vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcr rep vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * SINKS
-* 0.8 um at L = 1 um on the reference diode (vbn is ibias): 5.7 uA at 7.1 uA/um. The sink
+* 0.8 um at L = 1 um on vbn, the tail DAC's vbias: 5.7 uA at 7.1 uA/um. The sink
 * sets both the droop (5.7 uA / 0.88 pF = 1.6 mV in 250 ps, worst at ff) and the final
 * settling constant C n Vt / I (about 8 ns), whose product is fixed at n Vt x 250 ps.
 xsh hold vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.23 as=0.23 pd=2.18 ps=2.18

@@ -1,14 +1,9 @@
-.subckt tail_dac tail_c tail_b ibias osc_en done code4 code3 code2 code1 code0 vdd vss
+.subckt tail_dac tail_c tail_b ibias vbias osc_en done code4 code3 code2 code1 code0 vdd vss
 + wu=6.99 nfloor=14 lfilt=2188
 
 * REFERENCE
-* ibias (20 uA) into a diode at gm/ID 8, L = 1 um: 7.2 uA/um, so 2.8 um. The diode is
-* also the bias of the detector sinks.
+* ibias (20 uA) into a diode at gm/ID 8, L = 1 um: 7.2 uA/um, so 2.8 um.
 xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
-* The detector's reset switches kick ibias through their mirrors' drains, by about 15 mV
-* on the bare line, and the trials that follow settle worse. Ten 7 x 8 um gates (4.2 pF)
-* damp the kicks: 2 pF left the worst trial at slow, band 7 at 3.1%, 4 pF at 2.6%.
-xcd vss ibias vss vss sky130_fd_pr__nfet_01v8 w=7 l=8 m=10 mult=10 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * GATE-LINE DRIVER
 * A copy of the diode at six times its current drives the unit gates during the search
@@ -18,7 +13,9 @@ xcd vss ibias vss vss sky130_fd_pr__nfet_01v8 w=7 l=8 m=10 mult=10 ad=2.03 as=2.
 * diode, and what is left is a gain error of the DAC that the search takes up. L = 2 um
 * and low-Vt pfets keep the drains of xrm and xrd within 0.3 V of each other at every
 * corner. Six copies load the line with 11 pF and still settle it faster than the diode
-* settled the unit gates alone.
+* settled the unit gates alone. vbias is a port because it also biases the detector's
+* sinks and reset mirrors: the reset switches kick their bias line at every det_rst edge,
+* by about 15 mV on the bare diode, and the 11 pF here holds that under a millivolt.
 xrm pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=2 ad=1.62 as=1.62 pd=11.78 ps=11.78
 xrp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xro vbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=6 mult=6 ad=2.32 as=2.32 pd=16.6 ps=16.6

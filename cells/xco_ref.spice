@@ -30,7 +30,7 @@ xp2 b a tail vss sky130_fd_pr__nfet_01v8 w={wfinger} l=0.15 m={npair} mult={npai
 
 * TAIL
 * both DAC outputs joined: the same DAC at the same code as the BFO
-xdac tail tail ibias osc_en vss code4 code3 code2 code1 code0 vdd vss tail_dac
+xdac tail tail ibias vbias osc_en vss code4 code3 code2 code1 code0 vdd vss tail_dac
 
 * WIRE LOADS
 * the BFO's pair and tank wiring on each side: 8 + 5 + 10 + 10 fF
