@@ -901,8 +901,8 @@ def draw_driver(top, devices, lower, straps):
 def draw_capacitor(top, devices, y_bridge, ibias, vbias):
     """Filter capacitor units two abreast with the filter resistor under the left column.
 
-    ibias is the diode's drain, which is taken on to the port, and vbias the left end of
-    the driver's vbias line, which is taken down to the resistor.
+    ibias is the diode's drain and vbias the left end of the driver's vbias line. Both are
+    taken to the left edge, where draw() brings their trunks down to the ports.
     """
     cap = devices[("tail_dac", "xcf")]
     mim = device("cap_mim_m3_1", w=cap["w"], l=cap["l"])
@@ -930,8 +930,10 @@ def draw_capacitor(top, devices, y_bridge, ibias, vbias):
     res = device("res_high_po_0p35", w=0.35, l=kit.snap(length / segments), nx=segments, snake=1, guard=0)
     (bx0, by0), (bx1, by1) = res.bounding_box()
     x_end = kit.snap(sheet[0] - 1.6)     # 1.2 um from the bottom plate, 1.34 um from capm
-    vbias_x = kit.snap(x_end - 1.0)
-    ibias_x = kit.snap(vbias_x - 0.7)
+    # The thin vbias trunk keeps 0.75 um from ibias, beside which it runs from the driver to
+    # the bottom edge, and 0.24 um from the resistor's end stacks.
+    vbias_x = kit.snap(x_end - 0.6)
+    ibias_x = kit.snap(x_end - 1.7)
     left, top_edge = kit.snap(x_end - 0.7), kit.snap(y_plate - 0.2)
     ox, oy = kit.snap(left - by0), kit.snap(top_edge + bx0)
     top.add(gdstk.Reference(res, (ox, oy), rotation=-math.pi / 2))
@@ -943,72 +945,14 @@ def draw_capacitor(top, devices, y_bridge, ibias, vbias):
     stack(top, "li", "met4", x_end, centre(high)[1])
     kit.rect(top, kit.MET4, x_end - 0.21, centre(high)[1], x_end + 0.21, y_bridge + 0.3)
     stack(top, "li", "met2", x_end, centre(low)[1])
-    kit.rect(top, kit.MET2, vbias_x - 0.2, centre(low)[1] - 0.15, x_end, centre(low)[1] + 0.15)
-    kit.rect(top, kit.MET2, vbias_x - 0.2, centre(low)[1] - 0.15, vbias_x + 0.2, vbias[1] + 0.15)
-    kit.rect(top, kit.MET2, vbias_x - 0.2, vbias[1] - 0.15, vbias[0], vbias[1] + 0.15)
+    kit.rect(top, kit.MET2, vbias_x - 0.15, centre(low)[1] - 0.15, x_end, centre(low)[1] + 0.15)
+    kit.rect(top, kit.MET2, vbias_x - 0.15, vbias[1] - 0.15, vbias[0], vbias[1] + 0.15)
     kit.rect(top, kit.MET2, ibias_x - 0.2, ibias[1] - 0.15, ibias[0], ibias[1] + 0.15)
 
     # top-plate bridge
     kit.rect(top, kit.MET4, x_end - 0.21, y_bridge - 0.3, xs[-1] + top_plate[2], y_bridge + 0.3)
-    return {"bottom": min(sheet[1], oy - bx1), "plate": sheet, "columns": xs, "ibias_x": ibias_x,
-            "ibias_top": ibias[1]}
-
-
-# IBIAS CAPACITOR
-
-def draw_decoupling(top, devices, column, y_floor, ibias_x, done_x, vss_x):
-    """xcd as rows of two-finger gates under the lower end of a capacitor column.
-
-    column is the column's centre, y_floor the lower edge of the bottom plates and vss_x
-    the span of the vss port under them. The gates hang on a met2 spine that reaches the
-    ibias port trunk on met1 along the bottom edge.
-    """
-    size = devices[("tail_dac", "xcd")]
-    count, width = fingers(size, size["w"], even=True)
-    pair = device("nfet_01v8", w=width, l=size["l"], nf=2, guard=0, topc=1, botc=0)
-    diff = kit.shapes(pair, kit.DIFF)[0]
-    half = (diff[2] - diff[0]) / 2
-    x0, x1 = kit.snap(column - half), kit.snap(column + half)
-    if x0 - 1.0 < done_x + 0.15:
-        raise ValueError("xcd comes within 1 um of the done trunk")
-    pitch = kit.snap(width + ROW_EXTRA)
-    y_run = kit.snap(y_floor + 0.5)
-    y_first = kit.snap(y_run + 1.32 + width / 2)
-
-    # rows, each over its own substrate tap
-    gates, taps = [], []
-    for row in range(count // 2):
-        y = y_first + row * pitch
-        placed = Placed(top, pair, column, y)
-        tap_top = kit.snap(y - width / 2 - 0.46)
-        tap(top, x0 - 0.8, tap_top - 0.41, x1 + 0.8, tap_top)
-        taps.append((tap_top - 0.41, tap_top))
-        for strip in placed.strips():
-            kit.rect(top, kit.MET1, strip[0], tap_top - 0.05, strip[2], strip[1] + 0.05)
-        pads = sorted(placed.pads())
-        kit.rect(top, kit.MET1, pads[0][0], pads[0][1], pads[-1][2], pads[0][3])
-        gates.append((centre(pads[0])[0], centre(pads[0])[1]))
-
-    # taps joined at both ends
-    for x in (x0 - 0.6, x1 + 0.6):
-        kit.rect(top, kit.MET1, x - 0.2, taps[0][0], x + 0.2, taps[-1][1])
-
-    # ibias spine over the left fingers, then on met1 under the done and vss ports
-    x_spine = kit.snap(gates[0][0])
-    kit.rect(top, kit.MET2, x_spine - 0.15, y_run - 0.13, x_spine + 0.15, gates[-1][1] + 0.13)
-    for _, y in gates:
-        via1(top, x_spine, y)
-    via1(top, x_spine, y_run)
-    kit.rect(top, kit.MET1, ibias_x - 0.16, y_run - 0.15, x_spine + 0.16, y_run + 0.15)
-    via1(top, ibias_x, y_run)
-
-    # lowest tap down to the vss port
-    # The bottom plates overhead are vss as well, but via2 may not sit under capm (capm.8).
-    left, right = max(vss_x[0], x0 - 0.8) + 0.1, min(vss_x[1], x_spine - 1.0)
-    if right - left < 1.0:
-        raise ValueError("xcd's lowest tap does not reach over the vss port")
-    kit.rect(top, kit.MET2, left, y_floor - 0.4, right, taps[0][1])
-    kit.cut_array(top, "met1", left, taps[0][0], right, taps[0][1])
+    return {"bottom": min(sheet[1], oy - bx1), "plate": sheet, "ibias_x": ibias_x, "ibias_top": ibias[1],
+            "vbias_x": vbias_x, "vbias_top": vbias[1]}
 
 
 # BLOCK
@@ -1047,11 +991,6 @@ def draw():
             stack(top, "met1", "met3", x, y, width=1.0)
     y_bottom = kit.snap(cap["bottom"] - 2.0)
     ibias_x = cap["ibias_x"]
-    done_x, done_y = lower["done"]
-    vss_x = (done_x + 1.0, done_x + 5.0)
-
-    # ibias capacitor under the right-hand column, clear of vbias and the tails
-    draw_decoupling(top, devices, cap["columns"][-1], cap["plate"][1], ibias_x, done_x, vss_x)
 
     # inputs and vdd up the right side
     ports = {}
@@ -1075,17 +1014,20 @@ def draw():
 
     # bottom ports of the filter
     ports["ibias"] = kit.rect(top, kit.MET2, ibias_x - 0.2, y_bottom, ibias_x + 0.2, cap["ibias_top"] + 0.15)
+    vbias_x = cap["vbias_x"]
+    ports["vbias"] = kit.rect(top, kit.MET2, vbias_x - 0.15, y_bottom, vbias_x + 0.15, cap["vbias_top"] + 0.15)
+    done_x, done_y = lower["done"]
     ports["done"] = kit.rect(top, kit.MET2, done_x - 0.15, y_bottom, done_x + 0.15, done_y + 0.13)
 
     # vss port beside done, under an extension of the bottom plates clear of the capm edge
     plate = cap["plate"]
-    x0, x1 = vss_x
+    x0, x1 = done_x + 1.0, done_x + 5.0
     ports["vss"] = kit.rect(top, kit.MET2, x0, y_bottom, x1, plate[1] - 0.2)
     kit.rect(top, kit.MET3, x0, y_bottom + 0.2, x1, plate[1] + 0.1)
     kit.cut_array(top, "met2", x0, y_bottom + 0.2, x1, plate[1] - 0.4)
 
     # labels
-    for name in INPUTS + ["vdd", "ibias", "done", "vss"]:
+    for name in INPUTS + ["vdd", "ibias", "vbias", "done", "vss"]:
         box = ports[name]
         kit.label(top, name, "met2", (box[0] + box[2]) / 2, y_bottom + 0.5)
     for name in ("tail_c", "tail_b"):
