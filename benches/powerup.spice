@@ -4,10 +4,11 @@ whole-circuit calibration of bfo_lo from a supply ramp
 .param band=7 vref_offset=0.24 ibias_dc=20u ibias_r=1meg tramp=20n twait=100n kick=1f
 
 * SUPPLIES AND REFERENCES
-* vdd, ibias and vref rise together from 0 V, and the run starts with every node at 0 V
-* (uic, no operating point), as a discharged part does. On the schematic core the
-* varactor count copies stop such a run in its first nanoseconds, so it runs on the
-* extracted core only.
+* vdd, ibias and vref rise together from 0 V. The operating point at t = 0, with every
+* source at 0 V, is the discharged part: every node, the filter capacitor's too, at 0 V.
+* With uic in its place, the varactor count copies of the extracted core stopped the run
+* at slow with "timestep too small". On the schematic core they stop it either way within
+* its first 10 ns, so the deck runs on the extracted core only.
 vsup vsup 0 pwl(0 0 {tramp} {vdd})
 rsup vsup vdd 0.5
 iref vdd ibias pwl(0 0 {tramp} {ibias_dc})
@@ -52,7 +53,7 @@ option numdgt=7
 save v(vdd) v(clk) v(en) v(lo_p) v(lo_n) v(done) v(fail) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xana.hold) v(cmp_en) v(det_rst) i(vtap)
 stop when v(done) > 0.9
-tran 8p 1.2u 0 8p uic
+tran 8p 1.2u 0 8p
 let last = length(time) - 1
 let finished = v(done)[last]
 if finished > 0.9

@@ -25,15 +25,15 @@ xsh hold vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.23 as=0.23 pd=2.18 p
 xsr rep vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
 
 * RESET
-* 17.5 uA mirrored sinks (2.5 um at L = 1 um) switched at their drains while det_rst is
-* high. They remove about 175 mV in one cycle, more than the largest fall of hold between
-* trials in the calib runs at both band ends and every corner, with ibias 20 uA and with
-* 16 uA and vref 40 mV high (145 mV, code 15 to 7, slow, band 7, 20 uA), so hold
-* re-acquires from below. A deeper reset slows the re-acquisition at an unchanged swing:
-* 3 um took it to 20.7 ns at slow against the 20 ns of detector_acquire. The bias line
-* is never switched.
-xrmh nrh vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xrmr nrr vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* 18.2 uA mirrored sinks (2.6 um at L = 1 um) switched at their drains while det_rst is
+* high. They remove about 180 mV in one cycle, more than the largest fall of hold between
+* trials (about 160 mV, code 15 to 7, slow, band 7), so hold re-acquires from below. Their
+* bias, vbias, sits up to 2.7 mV below the diode at slow, where 2.5 um left hold only 8 mV
+* under its new level after that fall. A deeper reset slows the re-acquisition at an
+* unchanged swing: 3 um took it to 20.7 ns at slow against the 20 ns of detector_acquire,
+* 2.6 um to 19.6 ns. The bias line is never switched.
+xrmh nrh vbn vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xrmr nrr vbn vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
 xrsh hold rst_g nrh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrsr rep rst_g nrr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -325,3 +325,9 @@ signoff/bfo_lo.toml`` unless stated otherwise.
        bench split so that each part stays under half of its time-out; lo_div powered only
        during a band search.
      - Not built yet. The clean-clone CI time and make times in the README, at each landing.
+   * - Power-up
+     - After power-up, done put the gate line on an uncharged filter capacitor, and the tail
+       current vanished.
+     - Serious
+     - A six-times diode copy drives the line and precharges the capacitor.
+     - Rows powerup_swing_low, powerup_swing_high, powerup_tail_hold.
