@@ -8,7 +8,10 @@ tank and stays off the core tank. A 3-bit band pin picks one of eight bands acro
 4.1 GHz. After enable, a successive-approximation search clocked at 100 MHz sets the 5-bit
 tail code to the lowest current whose swing reaches the target that `vref` sets. Once the
 search is done, the tail mirror's gate line joins a 2 MOhm, 7.2 pF filter that keeps the
-noise of the reference current off the oscillator's frequency.
+noise of the reference current off the oscillator's frequency. A copy of the reference diode
+at six times its current drives that line and holds the filter capacitor at its level until
+done, so the searched current holds through the join from the first calibration after
+power-up.
 
 ```
                  vdd (centre taps)               vdd
@@ -179,7 +182,7 @@ The ports, operating conditions and integration notes are in doc/datasheet.md.
 |---|---|---|
 | bfo_core | cells/bfo_core.spice, layout/bfo_core.py | bfo_pair, tail_dac and band_bank, drawn and extracted |
 | bfo_pair | cells/bfo_pair.spice, layout/bfo_pair.py | core and buffer pairs, 12 fingers of 4 um at 0.15 um each, interdigitated in common-centroid rows with dummies |
-| tail_dac | cells/tail_dac.spice, layout/tail_dac.py | 14-unit floor switched by osc_en and 5 binary bits of 1 unit (100 uA in all, 50 uA a side) steered between the tail and a dump node, a core and a buffer output; the gate-line filter joined after done; units in a common-centroid array with dummies |
+| tail_dac | cells/tail_dac.spice, layout/tail_dac.py | 14-unit floor switched by osc_en and 5 binary bits of 1 unit (100 uA in all, 50 uA a side) steered between the tail and a dump node, a core and a buffer output; a six-times copy of the reference diode driving the gate line and the detector's bias (vbias); the gate-line filter, its capacitor held at the line's level until done joins it; units in a common-centroid array with dummies |
 | band_bank | cells/band_bank.spice, layout/band_bank.py | seven graded MIM segments with NMOS switches biased at vdd/2 when off, and the fixed core-tank capacitance (240 accumulation varactors a side, written so that their mismatch averages, and a MIM), mirrored about the axis |
 | peak_det | cells/peak_det.spice | two followers into one hold capacitor, a matched replica on vref |
 | strongarm | cells/strongarm.spice | StrongARM latch with a NAND output latch, fired only while cmp_en is high |
@@ -473,7 +476,11 @@ and raises fail within the cycle budget. Nothing waits on a signal that may neve
 The model bench (benches/model.py) runs the analog part at four tail codes of band 7 and one of
 band 0, a StrongARM run with a slow ramp, and one whole-circuit calibration at band 7, all on
 the extracted core at its corner; it fits model/bfo_lo.sv and runs the model's own calibration
-with lo_cal in Icarus. The noise bench (benches/noise.py) makes its own block runs, finds the
+with lo_cal in Icarus. The whole-circuit run (benches/powerup.spice) starts from a 20 ns ramp
+of vdd, ibias and vref with every node at 0 V and en 100 ns after the ramp, as a part powers
+up, and reads the swing and the centre-tap current from 5 to 100 ns after done. That swing
+is the model's reference, and the power-up rows hold both it and the current through the
+filter join. The noise bench (benches/noise.py) makes its own block runs, finds the
 calibrated codes of bands 0 and 7 with the model, and adds a Leeson estimate to the tail-noise
 FM term from .noise of tail_dac. The noise factor, the signal power and the loaded Q are all
 referred to the LO port and to the passive tank's peak resistance there; the earlier estimate

@@ -7,7 +7,8 @@ buffer tank, so its input capacitance stays off the core tank. A static 3-bit ba
 one of eight bands of a graded MIM bank across 3.9 to 4.1 GHz. After enable, a
 successive-approximation search clocked at 100 MHz sets the 5-bit tail code to the lowest
 current whose swing reaches the target that vref sets, and then joins the tail's gate line to
-a 2 MOhm, 7.2 pF filter.
+a 2 MOhm, 7.2 pF filter. A copy of the reference diode at six times its current drives the
+gate line and keeps the filter capacitor at its level until the join.
 
 Every figure below comes from the clean-clone CI run of 2026-12-21 on commit bdeabdb (.ci/run
 with an empty HOME, `signoff run` of both configurations: bfo_lo ended in SIGNOFF PASS and
@@ -73,7 +74,9 @@ keeps or drops the bit; a result of 31 is confirmed by a sixth trial. The first 
 eleven cycles, so that the enable step on the DAC's gate line has settled, and each later trial
 six: the detector is reset in its first cycle and gets four more before the comparator fires.
 done rises one cycle after the final code, 39 clk cycles after en (45 with the sixth trial),
-and the gate-line filter joins the tail's gate line. fail
+and the gate-line filter joins the tail's gate line. The filter capacitor has been held at the
+gate line's level since power-up, so the searched current holds through the join in the first
+calibration after power-up too. fail
 is raised with done when code 31 is still below target (no ibias, or a tank too lossy) or when
 code 0 already passes (vref missing or low). A change of band restarts the search; en low
 clears it at once and turns the tail off.
@@ -231,7 +234,8 @@ itself driving it. It states:
 The model's defaults are its fit at typical on an earlier design (before the tail DAC's unit
 grew and the bank was re-tuned); the model bench fits every parameter again at each corner,
 runs one calibration of the model at band 7, and compares its calibrated swing with a
-whole-circuit calibration on transistors at band 7 in the same bench:
+whole-circuit calibration on transistors at band 7 in the same bench, made from a supply ramp
+with no operating point (the power-up run of the electrical table):
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
