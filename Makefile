@@ -85,18 +85,18 @@ khalf: build
 		-j $(JOBS) --out build/sweeps/khalf | tee build/sweeps/khalf.log
 
 # Cross-coupled comparison outside CI. xco_ref's feed and pair leave its DAC at its
-# compliance (about 2.0 mA even at code 31), so it runs at code 31 and the BFO at code 3,
+# compliance (about 2.0 mA even at code 31), so it runs at code 31 and the BFO at code 4,
 # which gives the same tail current. First the BFO's pair fingers against its fixed MIM side
 # (um), then in 0.1 um steps across each width's change of mode; the BFO with no fixed MIM;
 # the cross-coupled oscillator's pair width with its resistor feed, its feed itself and its
 # junction tied to vdd; the tail currents at the neighbouring codes; last, the chosen sizes
 # and their neighbours held for 300 ns.
-BFO_CODE := 3
+BFO_CODE := 4
 XCO_CODE := 31
 BFO_FINGERS := 3,4,5,6,8,10,12,16
 BFO_SFIX := 1,2,3,3.5,4,4.5,5,6,7,8,10
 BFO_EDGES := 3:7.2,7.4,7.6,7.8 4:6.2,6.4,6.6,6.8 5:5.2,5.4,5.6,5.8 6:5.2,5.4,5.6,5.8 \
-	8:3.6,3.7,3.8,3.9 10:3.1,3.2,3.3,3.4 12:2.2,2.4,2.6,2.8
+	8:3.9,4.0,4.1,4.2 10:3.1,3.2,3.3,3.4 12:2.2,2.4,2.6,2.8
 XCO_WIDTHS := 2.5,3,3.5,3.6,3.7,3.8,3.9,4,4.5,5,6,7,8
 SWEEP = set -o pipefail; signoff sim $(SWEEPS)
 xco-width: build
@@ -119,9 +119,9 @@ xco-width: build
 		-j $(JOBS) --out build/sweeps/xco_tied | tee build/sweeps/xco_tied.log
 	$(SWEEP) xco_width --corner tt --samples 0 --at code=16,24 --at wfinger=4 \
 		-j $(JOBS) --out build/sweeps/xco_code | tee build/sweeps/xco_code.log
-	$(SWEEP) bfo_width --corner tt --samples 0 --at code=2,4,16 --at fingers=8 --at sfix=4 \
+	$(SWEEP) bfo_width --corner tt --samples 0 --at code=3,5,16 --at fingers=8 --at sfix=4.1 \
 		-j $(JOBS) --out build/sweeps/bfo_code | tee build/sweeps/bfo_code.log
-	$(SWEEP) bfo_width --corner tt --samples 0 --at code=$(BFO_CODE) --at fingers=8 --at sfix=3.9,4,4.5,5 \
+	$(SWEEP) bfo_width --corner tt --samples 0 --at code=$(BFO_CODE) --at fingers=8 --at sfix=4,4.1,4.5,5 \
 		--at tstop=300e-9 -j $(JOBS) --out build/sweeps/bfo_hold | tee build/sweeps/bfo_hold.log
 	$(SWEEP) xco_width --corner tt --samples 0 --at code=$(XCO_CODE) --at wfinger=3.7,3.8,4 --at tstop=300e-9 \
 		-j $(JOBS) --out build/sweeps/xco_hold | tee build/sweeps/xco_hold.log

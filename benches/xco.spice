@@ -3,18 +3,18 @@ buffer-feedback oscillator against a cross-coupled one built from the same windi
 .include xco_pins.spice
 .include xco_bfo.spice
 .include xco_cross.spice
-.param code=3 band=7 bfo=1 xco=0 bfo_bank=0 fixed=1 sfix=4.0 fingers=8 xco_bank=0 npair=1 wfinger=3.7 lfeed=4.6
+.param code=4 band=7 bfo=1 xco=0 bfo_bank=0 fixed=1 sfix=4.1 fingers=8 xco_bank=0 npair=1 wfinger=3.7 lfeed=4.6
 
 * CHOSEN SIZES
 * Both oscillators at their highest frequency and the same total tail current (make
 * xco-width). xco_ref has one 3.7 um finger a side, the narrowest pair that starts and
 * the fastest. Its feed and its pair's Vgs leave the DAC at its compliance, so it draws
-* about 2.0 mA even at code 31, where it runs. The BFO runs at code 3, which gives it the
+* about 2.0 mA even at code 31, where it runs. The BFO runs at code 4, which gives it the
 * same current. There its highest frequency in the lower mode is with 8 fingers of 4 um
-* in each device of both pairs and 4 x 4 um of MIM (34 fF) between x1 and x2, the least
-* that kept the lower mode over the last 20 ns of 80 ns; at 3.8 um it ran in the upper
-* mode. Either counts as started with 100 mV or more over that window and its second
-* half at least 0.75 of its first.
+* in each device of both pairs and 4.1 x 4.1 um of MIM (36 fF) between x1 and x2, the
+* least that kept the lower mode alone over the last 20 ns of 80 ns; at 4.0 um both modes
+* were present, and at 3.8 um it ran in the upper mode. Either counts as started with 100
+* mV or more over that window and its second half at least 0.75 of its first.
 
 * BAND PINS
 vt6 t6_src 0 {(band<1)*vdd}
@@ -54,7 +54,7 @@ let bfo_fixed_ff = 1e15 * @c.xcfix.c1[capacitance]
 print bfo_fixed_ff
 
 * RUNS
-* 0 and 1, 80 ns: the bare BFO at code 3 and xco_ref at code 31, at their chosen sizes
+* 0 and 1, 80 ns: the bare BFO at code 4 and xco_ref at code 31, at their chosen sizes
 * (advantage_pct). 2 and 3, 30 ns: the BFO as designed at bands 7 and 3, code 16. 4,
 * 30 ns: xco_ref with the bank at band 3 and 24 fingers of 4 um a side, as wide as the
 * BFO's four devices, code 16.
