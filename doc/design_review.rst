@@ -330,4 +330,4 @@ signoff/bfo_lo.toml`` unless stated otherwise.
        current vanished.
      - Serious
      - A six-times diode copy drives the line and precharges the capacitor.
-     - Rows powerup_swing_low, powerup_swing_high, powerup_tail_hold.
+     - Rows powerup_swing_low, powerup_swing_high, powerup_tail_hold, powerup_trial_settling.

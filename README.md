@@ -34,8 +34,8 @@ a lumped model outside the drawn core.
 
 ## Results
 
-Every figure below is from the clean-clone CI run of 2026-12-21 (.ci/run with an empty HOME on
-commit bdeabdb, `signoff run` of both configurations: bfo_lo ended in SIGNOFF PASS and bfo_core
+Every figure below is from the clean-clone CI run of 2026-12-22 (.ci/run with an empty HOME on
+commit 78d6397, `signoff run` of both configurations: bfo_lo ended in SIGNOFF PASS and bfo_core
 in SIGNOFF OPEN on its one pending tool item; the reports were build/signoff/bfo_lo/report.json
 and build/signoff/bfo_core/report.json of that clone). Bands 0 and 7 are the two ends of the
 band pin. The corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, -20 C, high R and C) and fast (ff,
@@ -46,55 +46,62 @@ the curves and the integration notes.
 
 | Row | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
-| core_band_margin (MHz) | at least 0 | 17.4 | 7.0 | 35.9 | extracted |
-| band_low, lowest band (GHz) | at most 3.9 | 3.883 | 3.893 | 3.860 | extracted |
-| band_high, highest band (GHz) | at least 4.1 | 4.201 | 4.260 | 4.136 | extracted |
-| band_step, largest step (MHz) | at most 80 | 55.3 | 67.1 | 46.4 | extracted |
-| swing_typical and swing, band 0 / 7 (mV) | 480 to 720 | 608 / 611 | 599 / 584 | 626 / 628 | extracted |
-| swing_mismatch, band 7, 16 samples (mV) | 480 to 720 | 578 to 626 | | | extracted |
+| core_band_margin (MHz) | at least 0 | 17.3 | 8.4 | 37.5 | extracted |
+| band_low, lowest band (GHz) | at most 3.9 | 3.883 | 3.892 | 3.859 | extracted |
+| band_high, highest band (GHz) | at least 4.1 | 4.201 | 4.258 | 4.137 | extracted |
+| band_step, largest step (MHz) | at most 80 | 55.3 | 67.7 | 46.4 | extracted |
+| swing_typical and swing, band 0 / 7 (mV) | 480 to 720 | 607 / 610 | 607 / 600 | 639 / 609 | extracted |
+| swing_mismatch, band 7, 16 samples (mV) | 480 to 720 | 578 to 617 | | | extracted |
 | search_cycles, band 0 / 7 | at most 48 | 39 / 39 | 39 / 39 | 39 / 39 | extracted |
-| power, band 0 / 7 (mW) | at most 20 | 16.0 / 16.2 | (14.4 / 14.5) | (18.1 / 18.3) | extracted |
-| trial_settling, worst firing, band 0 / 7 (%) | at most 5 | 1.34 / 1.43 | 2.06 / 2.57 | 0.86 / 0.85 | extracted |
-| startup_time, band 0 / 7 (ns) | at most 50 | 2.9 / 2.5 | 3.6 / 2.6 | 2.9 / 2.8 | extracted |
-| startup_mode, band 0 / 7 (deg) | at most 90 | 10.8 / 7.6 | 11.2 / 7.2 | 10.7 / 8.3 | extracted |
-| xco_advantage (%) | at least 4 (stretch 10) | +41.7 | | | schematic |
-| xco_bfo_mode, bare BFO's buffer against core (deg) | at most 90 | 18.4 | | | schematic |
-| xco_bfo_clean_mode, bare BFO's period spread (%) | at most 2 | 0.85 | | | schematic |
-| xco_tail_match, BFO over xco_ref tail current | 0.95 to 1.05 | 0.989 | | | schematic |
+| power, band 0 / 7 (mW) | at most 20 | 16.3 / 16.6 | (14.5 / 14.7) | (18.7 / 18.7) | extracted |
+| trial_settling, worst firing, band 0 / 7 (%) | at most 5 | 1.39 / 1.60 | 2.42 / 3.32 | 0.82 / 0.89 | extracted |
+| powerup_swing_low and powerup_swing_high, band 7, 5 to 100 ns after done (mV) | 480 to 720 | 608 to 611 | 565 to 569 | 607 to 611 | extracted |
+| powerup_tail_hold, tail after done over the searched one | 0.95 to 1.05 | 1.022 | 1.008 | 1.012 | extracted |
+| powerup_trial_settling, worst firing (%) | at most 5 | 1.20 | 1.84 | 0.72 | extracted |
+| startup_time, band 0 / 7 (ns) | at most 50 | 4.0 / 3.0 | 3.9 / 2.9 | 3.7 / 3.5 | extracted |
+| startup_mode, band 0 / 7 (deg) | at most 90 | 10.8 / 7.6 | 11.1 / 7.2 | 10.6 / 8.2 | extracted |
+| xco_advantage (%) | at least 4 (stretch 10) | +42.0 | | | schematic |
+| xco_bfo_mode, bare BFO's buffer against core (deg) | at most 90 | 17.9 | | | schematic |
+| xco_bfo_clean_mode, bare BFO's period spread (%) | at most 2 | 0.13 | | | schematic |
+| xco_tail_match, BFO over xco_ref tail current | 0.95 to 1.05 | 0.998 | | | schematic |
 | oxide_stress, code 31 (V) | at most 1.98 | 1.84 | 1.75 | 1.93 | extracted |
-| mode_full_scale, code 31 (deg) | at most 90 | 13.0 | 13.4 | 12.7 | extracted |
-| floor_below_target, band 7 floor (mV) | at most 490 | 369 | 370 | 377 | extracted |
-| tail_fm, FM term at 1 MHz (dBc/Hz) | at most -112 | -115.3 | -112.5 | -117.4 | extracted core, tail_dac noise on the schematic |
-| bank_mismatch_sigma, 16 samples (fF) | at most 20 | 8.9 | | | extracted |
+| mode_full_scale, code 31 (deg) | at most 90 | 13.0 | 13.3 | 12.7 | extracted |
+| floor_below_target, band 7 floor (mV) | at most 490 | 369 | 360 | 386 | extracted |
+| tail_fm, FM term at 1 MHz (dBc/Hz) | at most -112 | -115.3 | -112.8 | -117.3 | extracted core, tail_dac noise on the schematic |
+| bank_mismatch_sigma, 16 samples (fF) | at most 20 | 5.3 | | | extracted |
 | reference_fail, slow, band 0, ibias 16 uA, vref 40 mV high | 0 | | 0 | | extracted |
-| swing_reference, same case (mV) | 480 to 720 | | 667 | | extracted |
+| swing_reference, same case (mV) | 480 to 720 | | 671 | | extracted |
 | detector_hold_gain | at least 0.85 | 0.898 | 0.908 | 0.882 | schematic |
-| detector_dvgs (mV) | 34 to 74 | 54.1 | 50.9 | 58.1 | schematic |
+| detector_dvgs (mV) | 34 to 74 | 54.2 | 50.9 | 58.1 | schematic |
 | detector_droop, per 250 ps (mV) | at most 2 | 1.30 | 1.01 | 1.66 | schematic |
-| detector_acquire (ns) | at most 20 | 19.1 | 19.2 | 18.6 | schematic |
+| detector_acquire (ns) | at most 20 | 19.4 | 19.6 | 18.7 | schematic |
 | detector_trip (mV) | at most 4.5 | 0.12 | 0.12 | 0.37 | schematic |
 | comparator_decision (ns) | at most 1 | 0.50 | 0.60 | 0.43 | schematic |
-| phase_noise, at 1 MHz, worse band (dBc/Hz) | at most -106 | -112.4 | -110.6 | -113.3 | model and .noise of the extracted core, estimate |
-| model_agreement, calibrated swing at band 7 (%) | at most 10 | 2.0 | 0.2 | 3.2 | model against extracted |
+| phase_noise, at 1 MHz, worse band (dBc/Hz) | at most -106 | -112.4 | -110.9 | -113.5 | model and .noise of the extracted core, estimate |
+| model_agreement, calibrated swing at band 7 (%) | at most 10 | 1.8 | 5.5 | 1.8 | model against extracted |
 | logic_bench, failed checks | 0 | 0 | | | Icarus, model |
 | logic_reset, unknown output bits | 0 | 0 | | | Icarus |
 | flow_violations | 0 | 0 | | | stock flow, sky130hd |
 | flow_slack, worst at slow and fast with 5% derate (ns) | at least 0 | +0.156 | | | stock flow, sky130hd |
 
 Power is a row at typical only; the figures in parentheses are printed by the same runs. The
-calibrated codes are 14, 15 and 13 at band 0 (tt, slow, fast) and 8, 7 and 8 at band 7, and
-fail stayed low in every run. The 16 mismatch samples calibrated at codes 7 to 9 and ran at
-4.218 to 4.257 GHz, a spread of 39 MHz about the nominal 4.230 GHz. bfo_core's own
+calibrated codes are 14, 16 and 13 at band 0 (tt, slow, fast) and 8, 8 and 7 at band 7, and
+fail stayed low in every run. The power-up rows read the model bench's whole-circuit run at
+band 7 from a supply ramp with no operating point; it calibrated at codes 8, 7 and 7. The 16
+mismatch samples calibrated at codes 7 to 9 and ran at 4.215 to 4.237 GHz, a spread of 22 MHz
+about the nominal 4.230 GHz. The bank's sigma read 8.9 fF in the CI run of 2026-12-21 with the
+same bank devices: the extraction numbers the devices anew when the layout changes, so the
+fixed seeds draw other values, and 16 samples estimate a sigma only to about 18%. bfo_core's own
 configuration passes LVS and core_band_margin and catches its layout fault; its DRC is clean
 in KLayout's deck and open on one tool item (below). The four planted faults were caught: the
-reversed buffer winding by startup_mode (137 degrees at fast, band 0), the pair's tie across
-the tail by LVS, the gate-line filter bypassed after done by phase_noise (-96.2 dBc/Hz at
-typical, -93.2 at slow), and the en synchroniser that en no longer clears by logic_bench (16
+reversed buffer winding by startup_mode (144 degrees at typical, band 0), the pair's tie across
+the tail by LVS, the gate-line filter bypassed after done by phase_noise (-93.9 dBc/Hz at
+typical, -91.2 at slow), and the en synchroniser that en no longer clears by logic_bench (16
 failed checks).
 
 The extracted core adds about 160 fF to each core-tank node once the varactor cells' own
 capacitance is taken out (see the layout below), so the band was tuned on it (the fixed MIM is
-8.1 um a side). The narrowest margin is band 0 at slow, 7 MHz under 3.9 GHz.
+8.1 um a side). The narrowest margin is band 0 at slow, 8 MHz under 3.9 GHz.
 
 ## Sign-off
 
@@ -102,7 +109,8 @@ The project needs `signoff`, the sign-off command of this machine, and is judged
 last line of SIGNOFF PASS is signed off. In the CI run named above bfo_lo ended in SIGNOFF PASS
 and bfo_core in SIGNOFF OPEN, because one tool item of its DRC stands in signoff/pending. The
 same list holds, under keys of the project's own and each with its reason, the two crossing
-cases that the band and tail_fm rows miss and the parts of later work that are not built yet
+cases that the band and tail_fm rows miss, the two edges of the ibias and vref tolerance where
+the swing window and the trial settling limit are missed, and the parts of later work that are not built yet
 (the fine tune and trim, the band search and its divider, the detector's and comparator's
 layout): signoff judges none of these, so they are not signed off either.
 
@@ -134,45 +142,43 @@ from the machine. .ci/run installs the rest with apt and calls `make test`.
 
 ## Run time
 
-`make times` ran each bench once, on one core, at typical (2026-12-21, during this
-issue's work, before the calib bench turned device bypass off and the detector's reset grew;
-one band for start-up). The machine was not idle: other simulations of the same
-session ran beside it on the other cores, and CPU times on this machine have been seen to move
-by up to 1.7 times with its load (the same calib deck took 157 and 277 CPU-seconds at two
-times of the day).
+`make times` ran each bench once, on one core, at typical (2026-12-22, on the design of commit
+78d6397, with nothing else running on the machine; one band for start-up and calib). CPU times
+on this machine have been seen to move by up to 2.6 times between days and with its load: the
+same command lines took 1.6 to 2.6 times as long on 2026-12-21.
 
 | Configuration | Bench | Runs in CI | CPU of one run (s) | Wall of one run (s) | Time-out (min) |
 |---|---|---|---|---|---|
-| bfo_lo | detector | 3 | 72 | 72 | default |
-| bfo_lo | band | 3 | 576 | 585 | 25 |
-| bfo_lo | startup | 6, and 6 more for the fault | 89 | 99 | 6 |
-| bfo_lo | calib | 23 (16 of them mismatch samples, 1 at the reference tolerance) | 222 | 228 | 30 |
-| bfo_lo | bank_mismatch | 16 mismatch samples | 8 | 7 | default |
-| bfo_lo | xco | 1 | 293 | 293 | 15 |
-| bfo_lo | tail | 3 | 202 | 203 | 12 |
-| bfo_lo | model | 3 | 316 | 323 | 20 |
-| bfo_lo | noise | 3, and 3 more for the fault | 157 | 158 | 10 |
-| bfo_lo | logic | 1, and 1 more for the fault | 5 | 4 | default |
-| bfo_lo | flow | 1 | 256 | 268 | 12 |
-| bfo_core | core | 3 | 112 | 112 | 10 |
+| bfo_lo | detector | 3 | 34 | 34 | default |
+| bfo_lo | band | 3 | 225 | 225 | 25 |
+| bfo_lo | startup | 6, and 6 more for the fault | 34 | 35 | 6 |
+| bfo_lo | calib | 23 (16 of them mismatch samples, 1 at the reference tolerance) | 137 | 140 | 30 |
+| bfo_lo | bank_mismatch | 16 mismatch samples | 5 | 5 | default |
+| bfo_lo | xco | 1 | 163 | 163 | 15 |
+| bfo_lo | tail | 3 | 120 | 120 | 12 |
+| bfo_lo | model | 3 | 246 | 249 | 25 |
+| bfo_lo | noise | 3, and 3 more for the fault | 66 | 66 | 10 |
+| bfo_lo | logic | 1, and 1 more for the fault | 2 | 2 | default |
+| bfo_lo | flow | 1 | 111 | 119 | 12 |
+| bfo_core | core | 3 | 72 | 72 | 10 |
 
 `make times` ran the calib bench at band 0 together with the reference row's combination
-(band 0, ibias 16 uA, vref 40 mV high); the table gives half of the two runs. The calib, model
-and tail rows were measured again after the calib bench turned device bypass off, with the
-same command lines as `make times` (2026-12-21, on the design of commit f77467f): calib with
-`make reference-range` on seven other cores (443.8 CPU-seconds for the two runs; before the
-change, on the loaded machine, 658), the model bench beside the last two runs of that sweep and
-then alone, and the tail bench, with its code-8 runs, alone. Every run alone stays within half
+(band 0, ibias 16 uA, vref 40 mV high); the table gives half of the two runs (274 CPU-seconds).
+The model row is one corner of the model bench, whose power-up run of the whole circuit took
+the place of its earlier calibration from an operating point. Every run alone stays within half
 of its time-out.
 
-The last clean-clone CI run, of 2026-12-21 (.ci/run with an empty HOME on commit bdeabdb, both
+The last clean-clone CI run, of 2026-12-22 (.ci/run with an empty HOME on commit 78d6397, both
 configurations side by side with -j 8 on this 8-core machine with nothing else running), took
-28.7 minutes of wall time (1719 s) and 179 minutes of CPU time (10585 s user and 152 s system),
-with exit status 0. The run before it, on commit b908b8c, failed trial_settling after 36.4
-minutes (doc/notes has the cause). The faults run after the benches, with less parallel work,
-and took the last 3.4 minutes. On a 2-core machine the same CPU time would need about 90
-minutes at best, most of it in the 23 whole-circuit calib runs (16 of them the locked mismatch
-samples); this has not been run.
+17.2 minutes of wall time (1030 s) and 110 minutes of CPU time (6495 s user and 93 s system),
+with exit status 0; the faults ran after the benches and took the last 2.1 minutes. Earlier
+the same day, with other simulations of this work running beside it, the CI run of commit
+7f93214 took 42.3 minutes and 279 CPU-minutes (it failed xco_tail_match and xco_bfo_mode,
+mended in 78d6397), and a CI run of 78d6397 passed in 2465 s. On a 2-core machine the 110
+CPU-minutes would need about 55 minutes at best, most of it in the 23 whole-circuit calib runs
+(16 of them the locked mismatch samples); this has not been run. At the 279 CPU-minutes of the
+loaded run it would need about 140 minutes, over the 120 that CI is given, so the budget of
+review finding U5 holds on this machine only while it is not loaded.
 
 ## Blocks
 
@@ -225,7 +231,7 @@ mode of the buffer tap at twice the oscillation frequency. That common mode depe
 strongly the two halves of the buffer winding couple (khalf), which the lumped model assumes
 at 0.5 and the drawn core cannot check. `make khalf` ran the calib bench at typical on the
 extracted core over khalf, at bands 0, 4 and 7 (2026-12-21, before the wider DAC, the longer
-trials and the bank's re-tune of this issue; not made again, build/sweeps/khalf):
+trials, the bank's re-tune and the gate-line driver; not made again, build/sweeps/khalf):
 
 | khalf | band 0: code, swing (mV) | band 4: code, swing (mV) | band 7: code, swing (mV) |
 |---|---|---|---|
@@ -265,7 +271,7 @@ neither the band bank nor a varactor.
   of each other and the tank runs 5% lower. Its pair is the narrowest that starts, which is also
   the fastest. The feed and the pair's Vgs leave the DAC at its compliance, so xco_ref draws
   about 2.0 mA at any code from 16 to 31, and it runs at code 31.
-- The BFO runs at code 3, which gives it the same current. Its two pairs are scaled together in
+- The BFO runs at code 4, which gives it the same current. Its two pairs are scaled together in
   fingers of 4 um, and its core tank carries the least fixed MIM, placed between x1 and x2 as in
   band_bank, that keeps it in the lower mode over the last 20 ns of an 80 ns run.
 
@@ -276,7 +282,8 @@ and its crossing count is of neither. The tail currents are read by 0 V sources 
 centre taps and at xco_ref's feed.
 
 `make xco-width` (2026-12-21, typical, build/sweeps) swept the BFO's fingers against its MIM
-side at code 3. L marks the lower mode, U the upper, and "none" no start or a swing still
+side at code 3, on the tail DAC before its gate-line driver. The tables down to xco_ref's
+feed are of that sweep and have not been made again; the runs of 2026-12-22 follow them. L marks the lower mode, U the upper, and "none" no start or a swing still
 falling; the frequencies are in GHz. The MIM sides of 1 to 10 um give 3, 9, 20, 27, 34, 43, 53,
 76, 102, 133 and 206 fF between x1 and x2.
 
@@ -304,7 +311,7 @@ With finer steps across each change of mode, the least MIM of each width:
 | 12 | 2.4 | 13 | 7.060 | 16.8 | 565 | 0.55 | 2.00 | both |
 | 16 | none needed | 3 at 1 um | 6.874 | 14.8 | 674 | 0.47 | 1.99 | |
 
-The BFO is therefore eight fingers a device with 4.0 um of MIM (34 fF). With no fixed MIM it
+On that DAC the choice was eight fingers a device with 4.0 um of MIM (34 fF). With no fixed MIM it
 runs in the upper mode at 12.61 GHz (130 degrees) with the product's 12 fingers and at 16.22
 GHz (138 degrees) with 4; only 16 fingers hold the lower mode bare (6.89 GHz). At code 2 the
 chosen BFO does not start, and at code 4 and 16 it runs at 7.219 and 7.030 GHz (2.12 and
@@ -324,24 +331,31 @@ two tank ends swinging within 0.79 to 0.94 of each other. Tied straight to vdd, 
 pairs did not start, and 6 to 8 um ran at 4.778 to 4.674 GHz with the ends at 0.52 to 0.55 of
 each other. At code 16 and 24 the 4 um pair ran at 5.048 and 5.051 GHz (1.99 and 2.04 mA).
 
+The gate-line driver settles the DAC before the window of 60 to 80 ns, where before it was
+still falling there from its enable kick. At code 3 the BFO then drew 1.877 mA and ran in the
+upper mode (the CI run of commit 7f93214). bfo_width runs of 2026-12-22 at code 4, eight
+fingers, drew 1.99 mA, carried both modes with 4.0 um of MIM (period spread 2.66%) and the
+lower mode alone with 4.1 um (7.181 GHz, 17.9 degrees, 0.20%). The BFO is therefore eight
+fingers a device at code 4 with 4.1 um of MIM (36 fF).
+
 The xco bench prints the row and two earlier readings that gate nothing. In the CI run
-of 2026-12-21 on commit bdeabdb:
+of 2026-12-22 on commit 78d6397:
 
 | Reading | BFO (GHz) | Cross-coupled (GHz) | Advantage (%) |
 |---|---|---|---|
-| both at their highest frequency and the same current (the row) | 7.167 | 5.057 | +41.7 |
-| the BFO as designed at band 7, code 16, against the same xco_ref (the first definition) | 4.531 | 5.057 | -10.4 |
-| both with the bank at band 3, code 16, xco_ref as wide as the BFO's four devices | 4.273 | 2.032 | +110.3 |
+| both at their highest frequency and the same current (the row) | 7.181 | 5.057 | +42.0 |
+| the BFO as designed at band 7, code 16, against the same xco_ref (the first definition) | 4.539 | 5.057 | -10.3 |
+| both with the bank at band 3, code 16, xco_ref as wide as the BFO's four devices | 4.266 | 2.045 | +108.6 |
 
-The bare BFO's buffer sits 18.4 degrees from its core, its periods spread by
-0.85%, and it draws 1.973 mA against xco_ref's 1.995 mA (rows
+The bare BFO's buffer sits 17.9 degrees from its core, its periods spread by
+0.13%, its fixed MIM is 36.1 fF, and it draws 1.987 mA against xco_ref's 1.992 mA (rows
 xco_bfo_mode, xco_bfo_clean_mode and xco_tail_match). The advantage is larger than the
 reference paper's because the load stage (205 fF and about 740 Ohm a side) is a heavy load for
 pairs this narrow, and the BFO keeps it off its core tank. Two limits of the figure:
 
-- The least MIM holds the lower mode only for a time. Run to 300 ns, the chosen BFO with 4.0 um
-  hops to the upper mode (11.68 GHz, 115 degrees), while 4.5 um holds at 7.093 GHz, 40% above
-  xco_ref at 300 ns (4.988 GHz). The row's definition judges the last 20 ns of 80 ns.
+- The row's definition judges the last 20 ns of 80 ns. Run to 300 ns (2026-12-22), the chosen
+  BFO held the lower mode at 7.156 GHz, 43.5% above xco_ref at 300 ns (4.988 GHz); on the DAC
+  before its driver, the choice of then (4.0 um at code 3) hopped to the upper mode by 300 ns.
 - The chosen MIM is one step above the change of mode, so a change elsewhere in the bench can
   tip it; if xco_bfo_mode or xco_bfo_clean_mode then fails, `make xco-width` must be run again.
 
@@ -357,38 +371,39 @@ frequency against the tank current at the calibrated code (bands 0 and 7, from r
 0, 8, 16 and 31), their FM term 10 log(K^2 S_i / (2 fm^2)) with the noise at the upper end of
 the run codes' segment that brackets the calibrated code, the current step when the filter joins, and the
 swing change three time constants (43 us) after done. The project row tail_fm holds the worse
-band at -112 dBc/Hz or better. In the CI run of 2026-12-21 on commit bdeabdb, on the extracted
+band at -112 dBc/Hz or better. In the CI run of 2026-12-22 on commit 78d6397, on the extracted
 core:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| tail_dac noise at 1 MHz, code 8 / 16 / 31 (pA/rtHz) | 65.9 / 78.5 / 99.5 | 68.7 / 82.1 / 104.7 | 64.7 / 77.4 / 99.2 |
-| calibrated code estimate, band 0 / 7 | 13.4 / 7.6 | 14.7 / 7.4 | 11.7 / 7.0 |
-| pushing at that code, band 0 / 7 (MHz/mA) | 20.3 / 37.0 | 25.6 / 48.7 | 17.6 / 29.5 |
-| FM term, band 0 / 7 (dBc/Hz) | -119.0 / -115.3 | -116.6 / -112.5 | -120.3 / -117.4 |
-| tail current step at the join (%) | +1.67 | +1.68 | +1.67 |
-| swing change three time constants after done (mV) | +3.2 | +4.7 | +1.6 |
+| tail_dac noise at 1 MHz, code 8 / 16 / 31 (pA/rtHz) | 66.0 / 78.6 / 99.8 | 68.0 / 81.2 / 103.6 | 65.4 / 78.3 / 100.5 |
+| calibrated code estimate, band 0 / 7 | 13.4 / 7.6 | 15.4 / 7.9 | 11.2 / 6.5 |
+| pushing at that code, band 0 / 7 (MHz/mA) | 20.4 / 37.0 | 25.9 / 47.7 | 17.7 / 29.6 |
+| FM term, band 0 / 7 (dBc/Hz) | -118.9 / -115.3 | -116.5 / -112.8 | -120.2 / -117.3 |
+| tail current step at the join (%) | +1.48 | +1.51 | +1.40 |
+| swing change three time constants after done (mV) | +2.6 | +4.0 | +0.8 |
 
 Without the filter the same fixture gave 1.0 nA/rtHz at 1 MHz at typical and full scale
 (a .noise run of 2026-12-21, on the DAC before its unit grew), mostly the flicker noise of the
 diode and of the ibias mirror device: about -92 dBc/Hz with the pushing of band 7 at typical.
 Band 7 calibrates at the low codes where the pushing is steepest, which makes slow the tight
-corner (0.53 dB of margin). The join raises the tail by 1.7% because the channel charges of
-the two switches do not cancel; the swing just after done is therefore about 10 mV above the
-value the search settled on, and drifts by 1.6 to 4.7 mV more as the filter settles. This is
+corner (0.80 dB of margin). The join raises the tail by about 1.5% because the channel
+charges of the two switches do not cancel; in the model bench's power-up runs the swing 5 to
+15 ns after done was 8 to 19 mV above the last cycles before done, and the tail bench puts the
+further drift as the filter settles at 0.8 to 4.0 mV. This is
 an estimate from .noise, since ngspice has no periodic noise analysis.
 
 ## Crossings
 
 `make crossings` ran the core, detector, start-up and tail benches on the extracted core at
-the crossings of the specification's ranges (2026-12-21, before the wider DAC and the bank's
-re-tune of this issue, which moved the band edges by up to 16 MHz at the three corners; not made
-again, build/sweeps/crossings_*), all at
+the crossings of the specification's ranges (2026-12-21, before the wider DAC, the bank's
+re-tune, which moved the band edges by up to 16 MHz at the three corners, and the gate-line
+driver; not made again, build/sweeps/crossings_*), all at
 1.7 V: slow and cold with nominal passives, fast and hot, and transistors against passives at
 both ends of the temperature range. The band runs are the core bench (bands 0 and 7 at codes
 0 and 31); the start-up runs are at band 0. The core, detector and start-up runs predate the
 low-Vt filter switches, which act only once done is high; the tail runs were made again with
-them.
+them, before the gate-line driver.
 
 | Crossing (1.7 V) | Band 0, codes 0 / 31 (GHz) | Band 7, codes 0 / 31 (GHz) | core_band_margin (MHz) | Detector rows | Start-up t90 (ns), mode (deg) | tail_fm (dBc/Hz) |
 |---|---|---|---|---|---|---|
@@ -411,62 +426,67 @@ their mend.
 
 ## Reference current and vref
 
-The tail DAC leaves room for ibias within 20% of 20 uA and vref within 40 mV of vdd + 0.24 V
-at every corner and band. `make reference-range` ran the whole circuit at every combination
-of ibias 16 and 24 uA and vref 40 mV low and high, at the three corners and bands 0 and 7
-(2026-12-21, on commit f77467f, the design of the CI run below; build/sweeps/reference). No
-run ended in fail, and every search took 39 cycles:
+The tail DAC leaves room in its code range for ibias within 20% of 20 uA and vref within 40 mV
+of vdd + 0.24 V at every corner and band. `make reference-range` ran the whole circuit at every
+combination of ibias 16 and 24 uA and vref 40 mV low and high, at the three corners and bands
+0 and 7 (2026-12-22, on commit 78d6397, the design of the CI run above; build/sweeps/reference).
+No run ended in fail, and every search took 39 cycles:
 
 | Corner | Band | ibias (uA) | vref against vdd + 0.24 V (mV) | Code | Swing (mV) | Worst trial unsettled (%) | Power (mW) |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 16 | -40 | 15 | 512 | 2.3 | 13.9 |
-| tt | 0 | 16 | +40 | 24 | 682 | 2.6 | 14.6 |
-| tt | 0 | 24 | -40 | 7 | 535 | 0.7 | 17.4 |
-| tt | 0 | 24 | +40 | 13 | 695 | 0.8 | 17.9 |
-| tt | 7 | 16 | -40 | 9 | 515 | 2.4 | 14.1 |
-| tt | 7 | 16 | +40 | 15 | 662 | 2.5 | 14.7 |
-| tt | 7 | 24 | -40 | 2 | 516 | 0.8 | 17.4 |
-| tt | 7 | 24 | +40 | 7 | 692 | 0.8 | 18.1 |
-| slow | 0 | 16 | -40 | 17 | 522 | 3.7 | 12.6 |
-| slow | 0 | 16 | +40 | 25 | 667 | 4.0 | 13.0 |
-| slow | 0 | 24 | -40 | 8 | 533 | 1.2 | 15.7 |
-| slow | 0 | 24 | +40 | 14 | 687 | 1.4 | 16.1 |
-| slow | 7 | 16 | -40 | 9 | 517 | 4.6 | 12.7 |
-| slow | 7 | 16 | +40 | 15 | 673 | 4.5 | 13.2 |
-| slow | 7 | 24 | -40 | 2 | 518 | 1.8 | 15.8 |
-| slow | 7 | 24 | +40 | 6 | 666 | 1.8 | 16.3 |
-| fast | 0 | 16 | -40 | 15 | 547 | 1.6 | 16.0 |
-| fast | 0 | 16 | +40 | 23 | 706 | 1.7 | 16.6 |
-| fast | 0 | 24 | -40 | 6 | 543 | 0.4 | 19.5 |
-| fast | 0 | 24 | +40 | 12 | 713 | 0.5 | 20.2 |
-| fast | 7 | 16 | -40 | 9 | 533 | 1.6 | 16.0 |
-| fast | 7 | 16 | +40 | 15 | 680 | 1.6 | 16.7 |
-| fast | 7 | 24 | -40 | 2 | 535 | 0.4 | 19.6 |
-| fast | 7 | 24 | +40 | 7 | 710 | 0.5 | 20.3 |
+| tt | 0 | 16 | -40 | 16 | 534 | 2.5 | 14.4 |
+| tt | 0 | 16 | +40 | 24 | 685 | 2.5 | 15.0 |
+| tt | 0 | 24 | -40 | 7 | 531 | 0.9 | 17.7 |
+| tt | 0 | 24 | +40 | 13 | 690 | 0.9 | 18.3 |
+| tt | 7 | 16 | -40 | 9 | 517 | 2.7 | 14.5 |
+| tt | 7 | 16 | +40 | 15 | 665 | 2.6 | 15.1 |
+| tt | 7 | 24 | -40 | 2 | 513 | 1.2 | 17.8 |
+| tt | 7 | 24 | +40 | 7 | 688 | 1.2 | 18.4 |
+| slow | 0 | 16 | -40 | 17 | 512 | 3.8 | 12.7 |
+| slow | 0 | 16 | +40 | 26 | 671 | 3.8 | 13.2 |
+| slow | 0 | 24 | -40 | 8 | 517 | 1.5 | 15.7 |
+| slow | 0 | 24 | +40 | 14 | 666 | 1.5 | 16.2 |
+| slow | 7 | 16 | -40 | 9 | 505 | 5.0 | 12.8 |
+| slow | 7 | 16 | +40 | 15 | 658 | 4.9 | 13.3 |
+| slow | 7 | 24 | -40 | 3 | 535 | 2.1 | 16.0 |
+| slow | 7 | 24 | +40 | 7 | 682 | 2.1 | 16.4 |
+| fast | 0 | 16 | -40 | 14 | 541 | 1.4 | 16.4 |
+| fast | 0 | 16 | +40 | 22 | 705 | 1.5 | 17.1 |
+| fast | 0 | 24 | -40 | 6 | 551 | 0.5 | 20.1 |
+| fast | 0 | 24 | +40 | 12 | 722.3 | 0.5 | 20.8 |
+| fast | 7 | 16 | -40 | 9 | 548 | 1.5 | 16.6 |
+| fast | 7 | 16 | +40 | 15 | 697 | 1.5 | 17.3 |
+| fast | 7 | 24 | -40 | 2 | 542 | 0.6 | 20.2 |
+| fast | 7 | 24 | +40 | 7 | 719.6 | 0.6 | 20.9 |
 
-The codes run from 2 to 25 of 31, so six codes stay spare at slow, band 0, with the least
-current and the highest target. The swing follows vref by about 2 mV a millivolt, so a vref 40
-mV high puts fast at 706 to 713 mV, close to the window's top. The worst trial is 4.6% (slow,
-band 7, ibias 16 uA): the detector's sinks mirror ibias, so a low reference slows hold's
-approach. With ibias 24 uA at fast the macro draws up to 20.3 mW; the power row is judged at
-typical with 20 uA. The sweep's command ends with exit status 2 because signoff sim applies
-that row to every run. The worst case of the range for the code, slow, band 0, ibias 16 uA and
-vref 40 mV high, is held in CI by the rows swing_reference and reference_fail: in the CI run named above it calibrated at code 25 with 667 mV, and fail stayed low.
+The codes run from 2 to 26 of 31, so five codes stay spare at slow, band 0, with the least
+current and the highest target. The swing follows vref by about 2 mV a millivolt, so a vref
+40 mV high puts fast at 697 to 722 mV: at band 0 with ibias 24 uA the swing ends 2.3 mV above
+the window at nominal devices, which the sweep reports as a miss of the swing rows (713 mV in
+the sweep of 2026-12-21 on commit f77467f, before the gate-line driver). The search places the
+swing anywhere within about one code's step above its target, so the window leaves no room
+for vref 40 mV high at fast. The worst trial is 5.0% unsettled (slow, band 7, ibias 16 uA, vref 40 mV low),
+just above the 5% that trial_settling holds at 20 uA (4.6% in the sweep of 2026-12-21): the detector's
+sinks mirror ibias, so a low reference slows hold's approach. With ibias 24 uA at fast the
+macro draws up to 20.9 mW; the power row is judged at typical with 20 uA, and the sweep
+reports its four fast runs at 24 uA as misses because signoff sim applies every row to every
+run. The sweep's command therefore ends with exit status 2. The worst case of the range for
+the code, slow, band 0, ibias 16 uA and vref 40 mV high, is held in CI by the rows
+swing_reference and reference_fail: in the CI run named above it calibrated at code 26 with
+671 mV, and fail stayed low.
 
 ## Bad inputs
 
 Each case is one `signoff sim signoff/bfo_lo.toml calib --corner tt --samples 0` run of
-2026-12-21 on the extracted core, at band 7 (band 0 for the last), with the `--at` values of
-the table; `make bad-inputs` repeats them. These runs predate the wider DAC, the longer
-trials and the bank's re-tune of this issue and have not been made again; with 39 cycles a
-search and 45 with the sixth test, the cycle counts below would read 39 and 45.
+2026-12-22 on the extracted core of commit 78d6397, at band 7 (band 0 for the last), with the
+`--at` values of the table; `make bad-inputs` repeats them.
 
 | Case | Run | Ends with |
 |---|---|---|
-| vref tied low (vdd - 1.0 V) | `--at vref_offset=-1.0` | done 1, fail 1, code 0 after 32 cycles |
-| en dropped at 150 ns, mid-search | `--at en_drop=150e-9 --at tlim=300e-9` | done 0, code 0, no swing; the macro draws 4.2 mW, the load stage's bias |
-| ibias absent (pin open) | `--at ibias_dc=0 --at ibias_r=1e12` | done 1, fail 1, code 31 after 37 cycles, no oscillation |
-| no start-up imbalance (band 0) | `--at kick=0` | starts anyway: code 23 and 608 mV, as with the 1 mV imbalance in the CI run |
+| vref tied low (vdd - 1.0 V) | `--at vref_offset=-1.0` | done 1, fail 1, code 0 after 39 cycles |
+| en dropped at 150 ns, mid-search | `--at en_drop=150e-9 --at tlim=300e-9` | done 0, code 0, no swing; the macro draws 4.5 mW, 4.0 mW of it the load stage's bias (as in the next case) |
+| ibias absent (pin open) | `--at ibias_dc=0 --at ibias_r=1e12` | done 1, fail 1, code 31 after 45 cycles, no oscillation, 4.0 mW |
+| no start-up imbalance (band 0) | `--at kick=0` | starts anyway: code 14 and 607 mV, as with the 1 mV imbalance in the CI run |
 
 The detector reads no swing without ibias, so the search climbs to code 31, confirms the miss
 and raises fail within the cycle budget. Nothing waits on a signal that may never come.

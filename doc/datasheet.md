@@ -10,7 +10,7 @@ current whose swing reaches the target that vref sets, and then joins the tail's
 a 2 MOhm, 7.2 pF filter. A copy of the reference diode at six times its current drives the
 gate line and keeps the filter capacitor at its level until the join.
 
-Every figure below comes from the clean-clone CI run of 2026-12-21 on commit bdeabdb (.ci/run
+Every figure below comes from the clean-clone CI run of 2026-12-22 on commit 78d6397 (.ci/run
 with an empty HOME, `signoff run` of both configurations: bfo_lo ended in SIGNOFF PASS and
 bfo_core in SIGNOFF OPEN on its one pending tool item), unless it names another run.
 "Extracted" means the drawn bfo_core's extraction (capacitance only) with the load stage,
@@ -85,30 +85,33 @@ clears it at once and turns the tail off.
 
 | Parameter | Condition | tt | slow | fast | From |
 |---|---|---|---|---|---|
-| Band 0, highest frequency (GHz) | at most 3.9 | 3.883 | 3.893 | 3.860 | extracted |
-| Band 7, lowest frequency (GHz) | at least 4.1 | 4.201 | 4.260 | 4.136 | extracted |
-| Largest step between adjacent bands (MHz) | at most 80 | 55.3 | 67.1 | 46.4 | extracted |
-| Calibrated frequency, band 0 / 7 (GHz) | | 3.856 / 4.230 | 3.850 / 4.291 | 3.850 / 4.158 | extracted |
-| Calibrated differential peak swing, band 0 / 7 (mV) | 480 to 720 | 608 / 611 | 599 / 584 | 626 / 628 | extracted |
-| Calibrated code, band 0 / 7 | | 14 / 8 | 15 / 7 | 13 / 8 | extracted |
-| Swing over 16 mismatch samples, band 7 (mV) | 480 to 720 | 578 to 626 | | | extracted |
-| Frequency over the same samples, band 7 (GHz) | | 4.218 to 4.257 | | | extracted |
-| Band bank capacitance sigma a side, 16 samples, band 7 (fF) | at most 20 | 8.9 | | | extracted |
+| Band 0, highest frequency (GHz) | at most 3.9 | 3.883 | 3.892 | 3.859 | extracted |
+| Band 7, lowest frequency (GHz) | at least 4.1 | 4.201 | 4.258 | 4.137 | extracted |
+| Largest step between adjacent bands (MHz) | at most 80 | 55.3 | 67.7 | 46.4 | extracted |
+| Calibrated frequency, band 0 / 7 (GHz) | | 3.856 / 4.230 | 3.849 / 4.294 | 3.852 / 4.156 | extracted |
+| Calibrated differential peak swing, band 0 / 7 (mV) | 480 to 720 | 607 / 610 | 607 / 600 | 639 / 609 | extracted |
+| Calibrated code, band 0 / 7 | | 14 / 8 | 16 / 8 | 13 / 7 | extracted |
+| Swing over 16 mismatch samples, band 7 (mV) | 480 to 720 | 578 to 617 | | | extracted |
+| Frequency over the same samples, band 7 (GHz) | | 4.215 to 4.237 | | | extracted |
+| Band bank capacitance sigma a side, 16 samples, band 7 (fF) | at most 20 | 5.3 | | | extracted |
 | Search cycles, enable to done, band 0 / 7 | at most 48 | 39 / 39 | 39 / 39 | 39 / 39 | extracted |
-| Worst trial still unsettled when the comparator fires, band 0 / 7 (%) | at most 5 | 1.34 / 1.43 | 2.06 / 2.57 | 0.86 / 0.85 | extracted |
-| Power after calibration, band 0 / 7 (mW) | at most 20 at tt | 16.0 / 16.2 | 14.4 / 14.5 | 18.1 / 18.3 | extracted |
-| Start-up to 90% of the settled swing, band 0 / 7 (ns) | at most 50 | 2.9 / 2.5 | 3.6 / 2.6 | 2.9 / 2.8 | extracted |
-| Start-up mode, buffer against core phase, band 0 / 7 (deg) | at most 90 | 10.8 / 7.6 | 11.2 / 7.2 | 10.7 / 8.3 | extracted |
-| Phase noise at 1 MHz, worse band (dBc/Hz) | at most -106 | -112.4 | -110.6 | -113.3 | model and .noise, estimate |
-| FoM at 1 MHz, worse band (dBc/Hz) | | -173.0 | -171.9 | -173.2 | model and .noise, estimate |
-| Tail-noise FM term at 1 MHz, worse band (dBc/Hz) | at most -112 | -115.3 | -112.5 | -117.4 | extracted core, tail_dac noise on the schematic |
-| Model against transistors, calibrated swing at band 7 (%) | at most 10 | 2.0 | 0.2 | 3.2 | model and extracted |
-| XCO advantage (%) | at least 4 (stretch 10) | +41.7 | | | schematic |
+| Worst trial still unsettled when the comparator fires, band 0 / 7 (%) | at most 5 | 1.39 / 1.60 | 2.42 / 3.32 | 0.82 / 0.89 | extracted |
+| First calibration after power-up, band 7: swing 5 to 100 ns after done (mV) | 480 to 720 | 608 to 611 | 565 to 569 | 607 to 611 | extracted |
+| Same run: tail current after done over the searched one | 0.95 to 1.05 | 1.022 | 1.008 | 1.012 | extracted |
+| Same run: worst trial still unsettled (%) | at most 5 | 1.20 | 1.84 | 0.72 | extracted |
+| Power after calibration, band 0 / 7 (mW) | at most 20 at tt | 16.3 / 16.6 | 14.5 / 14.7 | 18.7 / 18.7 | extracted |
+| Start-up to 90% of the settled swing, band 0 / 7 (ns) | at most 50 | 4.0 / 3.0 | 3.9 / 2.9 | 3.7 / 3.5 | extracted |
+| Start-up mode, buffer against core phase, band 0 / 7 (deg) | at most 90 | 10.8 / 7.6 | 11.1 / 7.2 | 10.6 / 8.2 | extracted |
+| Phase noise at 1 MHz, worse band (dBc/Hz) | at most -106 | -112.4 | -110.9 | -113.5 | model and .noise, estimate |
+| FoM at 1 MHz, worse band (dBc/Hz) | | -172.9 | -172.0 | -173.3 | model and .noise, estimate |
+| Tail-noise FM term at 1 MHz, worse band (dBc/Hz) | at most -112 | -115.3 | -112.8 | -117.3 | extracted core, tail_dac noise on the schematic |
+| Model against transistors, calibrated swing at band 7 (%) | at most 10 | 1.8 | 5.5 | 1.8 | model and extracted |
+| XCO advantage (%) | at least 4 (stretch 10) | +42.0 | | | schematic |
 | Largest device voltage at code 31 (V) | at most 1.98 | 1.84 | 1.75 | 1.93 | extracted |
-| Swing at the floor code, band 7 (mV) | at most 490 | 369 | 370 | 377 | extracted |
+| Swing at the floor code, band 7 (mV) | at most 490 | 369 | 360 | 386 | extracted |
 | Detector hold gain, sine input | at least 0.85 | 0.898 | 0.908 | 0.882 | schematic |
-| Detector dVgs (mV) | 34 to 74 | 54.1 | 50.9 | 58.1 | schematic |
-| Detector settling after a reset (ns) | at most 20 | 19.1 | 19.2 | 18.6 | schematic |
+| Detector dVgs (mV) | 34 to 74 | 54.2 | 50.9 | 58.1 | schematic |
+| Detector settling after a reset (ns) | at most 20 | 19.4 | 19.6 | 18.7 | schematic |
 | Comparator trip error (mV) | at most 4.5 | 0.12 | 0.12 | 0.37 | schematic |
 | Comparator decision time (ns) | at most 1 | 0.50 | 0.60 | 0.43 | schematic |
 
@@ -130,13 +133,16 @@ Notes on the table:
   load stage (about 4 mW).
 - Start-up is measured at the floor code from the en pin with a 1 mV tank imbalance; the mode
   figure is the phase between the buffer and the core tank, near 0 in the wanted lower mode.
+- The power-up rows are one whole-circuit run at each corner from a 20 ns ramp of vdd, ibias
+  and vref with every node at 0 V, en 100 ns after the ramp; the tail current is the
+  centre-tap current from 5 to 100 ns after done over that of the last cycle before done.
 - The phase noise is an estimate from .noise, since ngspice has no periodic noise analysis
   (below). FoM is L(1 MHz) - 20 log(f0 / 1 MHz) + 10 log(P / 1 mW), with P the macro's supply
   power at the calibrated code, load stage included.
 - The XCO advantage compares the highest frequency of each topology at typical on the
   schematic, both at the same tail current (about 2.0 mA) with the same load, detector, wire
   loads and DAC. One side is the BFO without bank or varactor, eight fingers a device, with the
-  least fixed MIM that keeps its lower mode over the last 20 ns of an 80 ns run (34 fF); the
+  least fixed MIM that keeps its lower mode over the last 20 ns of an 80 ns run (36 fF); the
   other a cross-coupled oscillator built from the same two windings in series aiding, fed
   through poly at their junction, one 3.7 um finger a side. The BFO as designed runs below that
   oscillator at band 7, because its bank places the band (README).
@@ -201,22 +207,22 @@ printed. In the CI run named above:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Calibrated code, band 0 / 7 (model) | 14 / 8 | 15 / 7 | 13 / 8 |
+| Calibrated code, band 0 / 7 (model) | 14 / 8 | 16 / 8 | 12 / 8 |
 | Peak resistance R_p of the passive tank at the port, band 0 / 7 (Ohm) | 279 / 352 | 265 / 350 | 295 / 360 |
 | Loaded Q, band 0 / 7 | 6.86 / 7.38 | 6.54 / 7.20 | 7.28 / 7.76 |
-| Noise factor F, band 0 / 7 | 2.22 / 2.24 | 2.18 / 2.19 | 2.25 / 2.30 |
-| Signal power A^2 / (2 R_p), band 0 / 7 (mW) | 0.655 / 0.509 | 0.665 / 0.485 | 0.650 / 0.513 |
-| Leeson term at 1 MHz, band 0 / 7 (dBc/Hz) | -116.5 / -115.2 | -117.0 / -115.5 | -116.2 / -114.9 |
-| Tail FM term at 1 MHz, band 0 / 7 (dBc/Hz) | -120.9 / -115.6 | -117.7 / -112.3 | -124.7 / -118.3 |
-| Phase noise at 1 MHz, band 0 / 7 (dBc/Hz) | -115.2 / -112.4 | -114.3 / -110.6 | -115.6 / -113.3 |
-| FoM, band 0 / 7 (dBc/Hz) | -174.8 / -173.0 | -174.4 / -171.9 | -174.7 / -173.2 |
+| Noise factor F, band 0 / 7 | 2.22 / 2.24 | 2.18 / 2.19 | 2.25 / 2.31 |
+| Signal power A^2 / (2 R_p), band 0 / 7 (mW) | 0.656 / 0.509 | 0.683 / 0.512 | 0.628 / 0.534 |
+| Leeson term at 1 MHz, band 0 / 7 (dBc/Hz) | -116.5 / -115.2 | -117.1 / -115.7 | -116.0 / -115.1 |
+| Tail FM term at 1 MHz, band 0 / 7 (dBc/Hz) | -120.9 / -115.6 | -118.0 / -112.6 | -123.8 / -118.7 |
+| Phase noise at 1 MHz, band 0 / 7 (dBc/Hz) | -115.1 / -112.4 | -114.5 / -110.9 | -115.4 / -113.5 |
+| FoM, band 0 / 7 (dBc/Hz) | -174.7 / -172.9 | -174.5 / -172.0 | -174.4 / -173.3 |
 
-Band 7 is the worse band at every corner, with 4.6 dB of margin at slow. Before the noise
+Band 7 is the worse band at every corner, with 4.9 dB of margin at slow. Before the noise
 factor, the signal power and the loaded Q were referred to one port and one resistance (review
 finding T3), the estimate took the model's fitted transresistance r_top as that resistance and
 gave -109.2, -108.6 and -109.6 dBc/Hz (clean-clone CI run on da8b32b, on the design before the
 tail DAC grew). The planted fault that leaves the gate-line filter bypassed after done gave
--96.2 dBc/Hz at typical and -93.2 at slow.
+-93.9 dBc/Hz at typical and -91.2 at slow.
 
 ## The model
 
@@ -239,22 +245,26 @@ with no operating point (the power-up run of the electrical table):
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Transistors: calibrated code and swing (mV) | 8, 611.0 | 7, 583.6 | 8, 627.7 |
-| Model: calibrated code and swing (mV) | 8, 598.7 | 7, 582.6 | 8, 607.5 |
-| Swing error (%) | 2.0 | 0.2 | 3.2 |
-| Tank resistance r_top at band 7 (Ohm) | 195.4 | 218.5 | 185.4 |
-| Detector gain in the macro | 0.973 | 1.008 | 0.923 |
+| Transistors: calibrated code and swing (mV) | 8, 609.9 | 7, 566.7 | 7, 609.6 |
+| Model: calibrated code and swing (mV) | 8, 598.8 | 8, 598.2 | 8, 620.4 |
+| Swing error (%) | 1.8 | 5.5 | 1.8 |
+| Tank resistance r_top at band 7 (Ohm) | 195.4 | 218.0 | 184.5 |
+| Detector gain in the macro | 0.973 | 0.998 | 0.930 |
 | Comparator offset (mV) | -0.10 | -0.11 | -0.10 |
 
-The model's search ends at the transistors' code at every corner; the swing error is that of
-the fitted swing at the code, largest at fast (20 mV). The detector gain in the macro is near
-1 rather than the 0.9 of a pure sine, because the single-ended peak also carries the buffer
-tap's common mode at twice the frequency.
+At typical the model's search ends at the transistors' code; at slow and fast it ends at
+code 8, where the power-up run on transistors ended at 7. At slow both codes lie close to the
+trip: from an operating point the calib bench's run ended at code 8 there (600 mV). The error
+is therefore largest at slow (31 mV, about one code's step of swing); at fast the model's
+swing at code 8 is 11 mV above the transistors' at code 7. The detector
+gain in the macro is near 1 rather than the 0.9 of a pure sine, because the single-ended peak
+also carries the buffer tap's common mode at twice the frequency.
 
 The envelope and detector time constants are not fitted; the search reads the detector 40 ns
 after each reset ends, by when the model's hold is within about 5 uV of its settled level. On
-transistors hold is then still up to about 1.5 mV short at ibias 20 uA (the calib bench's
-trial_missing_mv), so a trial that close to the trip can go either way there.
+transistors hold is then still up to about 2 mV short at ibias 20 uA (the calib bench's
+trial_missing_mv, 0.7 to 2.0 mV in the CI run), so a trial that close to the trip can go
+either way there.
 
 ## The inductor's requirement
 
@@ -267,7 +277,7 @@ must therefore have khalf of at least 0.225, that is, a common-mode inductance f
 the centre tap, L2/2 (1 - khalf)/(1 + khalf), of at most 1.27 nH. A symmetric centre-tapped
 spiral normally meets this. Only Q = 10 at 4 GHz has been simulated. With it the floor stays
 below the target (band 7 floor 369 mV at typical against the 490 mV limit) and the full scale
-above it (band 0 at slow calibrates at code 15 of 31 with ibias 20 uA, and at 25 with ibias
+above it (band 0 at slow calibrates at code 16 of 31 with ibias 20 uA, and at 26 with ibias
 16 uA and vref 40 mV high); a lower Q needs more tail current and leaves less of the code
 range.
 
@@ -288,19 +298,20 @@ is their mend.
 
 - vref sets the target: each millivolt of vref against vdd moves the calibrated swing by about
   2/gain = 2.1 mV (the model bench's fit at typical). The swing window of 480 to 720 mV around
-  the calibrated 611 mV then allows vref to sit about 40 mV either side of vdd + 0.24 V,
+  the calibrated 610 mV then allows vref to sit about 40 mV either side of vdd + 0.24 V,
   with the quantisation and offsets inside the rest. vref must track vdd; a fixed vref moves
   the target by the same 2/gain per millivolt of supply.
 - ibias must be present before en. Without it the detector reads no swing, the search climbs
-  to code 31, confirms the miss and raises fail (bad-input runs of 2026-12-21, README, made
-  before the search's last change; it now takes 45 cycles).
-- ibias may be 16 to 24 uA and vref 40 mV either side of vdd + 0.24 V. Every combination of the
-  two at the three corners and both band ends calibrated with six codes to spare and no fail
-  (`make reference-range` of 2026-12-21 on the design of the CI run, README). The swing follows
-  vref by about 2 mV a millivolt, so a high vref at fast puts it up to 713 mV. Because the
-  detector's sinks mirror ibias, a low ibias slows hold: at slow, band 7, with 16 uA the worst
-  trial fires with 4.6% of its step (2.6 mV of hold at most in the sweep) still to come. With
-  24 uA at fast the macro draws up to 20.3 mW.
+  to code 31, confirms the miss and raises fail after 45 cycles (bad-input runs of
+  2026-12-22, README).
+- ibias may be 16 to 24 uA and vref 40 mV either side of vdd + 0.24 V for the code range:
+  every combination of the two at the three corners and both band ends calibrated with five
+  codes to spare and no fail (`make reference-range` of 2026-12-22 on the design of the CI
+  run, README). The swing follows vref by about 2 mV a millivolt, so a high vref at fast puts
+  it at 697 to 722 mV, above the window at band 0 with 24 uA. Because the detector's sinks
+  mirror ibias, a low ibias slows hold: at slow, band 7, with 16 uA the worst trial fires with
+  5.0% of its step (2.7 mV of hold at most in the sweep) still to come. With 24 uA at fast the
+  macro draws up to 20.9 mW.
 - clk may be slower than 100 MHz. A faster clock shortens the 40 ns that the detector gets to
   settle after each reset.
 - fail high with done means the target was not met: code 31 below target (ibias missing, a
@@ -309,9 +320,10 @@ is their mend.
 - band is synchronised bit by bit. Change it with en low, or accept that a change of several
   bits close to a clk edge can pass through another band for one cycle and restart the search
   once more.
-- After done the tail rises by about 1.7% as the filter joins, which raises the swing by about
-  10 mV over the searched value and then drifts by a few millivolts as the filter settles.
-- The macro draws about 16 mW at typical after calibration, including the load stage.
+- After done the tail rises by about 1.5% as the filter joins (the tail bench), which raises
+  the swing by about 10 mV over the searched value (8 to 19 mV in the power-up runs, README)
+  and then drifts by a few millivolts as the filter settles.
+- The macro draws about 16.5 mW at typical after calibration, including the load stage.
 
 ## Limits not met
 
@@ -319,6 +331,8 @@ is their mend.
 |---|---|---|---|
 | band rows at the crossings | as at the corners | band 0 up to 206 MHz over 3.9 GHz, band 7 down to 65 MHz under 4.1 GHz | fine-tuning varactor |
 | tail_fm at the crossings | at most -112 dBc/Hz | -109.7 dBc/Hz at ss, low R and C, 1.7 V, -20 C | fine-tuning varactor |
+| Calibrated swing at the edges of the ibias and vref tolerance | 480 to 720 mV | 722.3 mV at fast, band 0, ibias 24 uA, vref 40 mV high | the vref tolerance is wider than the window leaves (review finding U3) |
+| Worst trial unsettled at the edges of the ibias tolerance | at most 5% | 5.0% at slow, band 7, ibias 16 uA, vref 40 mV low | open; the rows judge it at 20 uA |
 
 ## Layout
 
