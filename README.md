@@ -39,8 +39,9 @@ commit 78d6397, `signoff run` of both configurations: bfo_lo ended in SIGNOFF PA
 in SIGNOFF OPEN on its one pending tool item; the reports were build/signoff/bfo_lo/report.json
 and build/signoff/bfo_core/report.json of that clone). Bands 0 and 7 are the two ends of the
 band pin. The corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, -20 C, high R and C) and fast (ff,
-1.9 V, 85 C, low R and C). "Extracted" means the drawn bfo_core's extraction with the load
-stage, detector and comparator as schematics; "schematic" means no drawn block; "model" means
+1.9 V, 85 C, low R and C). "Extracted" means the drawn bfo_core's extraction, with the kit's
+varactor cells' own capacitance taken out (below), and the load stage, detector and
+comparator as schematics; "schematic" means no drawn block; "model" means
 the real-number model fitted at the same corner. doc/datasheet.md has the electrical table,
 the curves and the integration notes.
 
@@ -465,7 +466,9 @@ current and the highest target. The swing follows vref by about 2 mV a millivolt
 the window at nominal devices, which the sweep reports as a miss of the swing rows (713 mV in
 the sweep of 2026-12-21 on commit f77467f, before the gate-line driver). The search places the
 swing anywhere within about one code's step above its target, so the window leaves no room
-for vref 40 mV high at fast. The worst trial is 5.0% unsettled (slow, band 7, ibias 16 uA, vref 40 mV low),
+for vref 40 mV high at fast. The range was run at nominal devices only; with mismatch, which
+spread the swing of the CI run's 16 samples from 32 mV below to 7 mV above nominal, a vref near
+either end of it can put the swing outside 480 to 720 mV. The worst trial is 5.0% unsettled (slow, band 7, ibias 16 uA, vref 40 mV low),
 just above the 5% that trial_settling holds at 20 uA (4.6% in the sweep of 2026-12-21): the detector's
 sinks mirror ibias, so a low reference slows hold's approach. With ibias 24 uA at fast the
 macro draws up to 20.9 mW; the power row is judged at typical with 20 uA, and the sweep

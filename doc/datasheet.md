@@ -13,9 +13,14 @@ gate line and keeps the filter capacitor at its level until the join.
 Every figure below comes from the clean-clone CI run of 2026-12-22 on commit 78d6397 (.ci/run
 with an empty HOME, `signoff run` of both configurations: bfo_lo ended in SIGNOFF PASS and
 bfo_core in SIGNOFF OPEN on its one pending tool item), unless it names another run.
-"Extracted" means the drawn bfo_core's extraction (capacitance only) with the load stage,
-detector and comparator as schematics; "schematic" means no drawn block; "model" means the
-real-number model fitted at the same corner.
+"Extracted" means the drawn bfo_core extracted by Magic (capacitance only), with the
+capacitance that Magic counts inside the kit's own varactor cells (about 41 fF a side, which
+the kit's varactor model already holds) taken out, and the load stage, detector and comparator
+as schematics. Magic's extraction of the macro as it comes, with that capacitance left in, puts
+every band lower: by 50 MHz at band 0 and 62 MHz at band 7 in core bench runs at typical
+(2026-12-21, before the fixed MIM grew to 8.1 um; the design note "Varactor cells counted
+twice in the extraction"), more than band 7's 37 MHz margin at fast. "Schematic" means no
+drawn block; "model" means the real-number model fitted at the same corner.
 
 ## Block diagram
 
@@ -59,7 +64,7 @@ and the centre taps go to vdd.
 | Supply | 1.7 to 1.9 V |
 | Temperature | -20 to 85 C |
 | ibias | 20 uA from a current source, 16 to 24 uA (below); it also biases the detector |
-| vref | vdd + 0.24 V within 40 mV, tracking vdd, through up to 1 kOhm |
+| vref | vdd + 0.24 V within 40 mV for the code range, less for the swing window with mismatch (integration notes), tracking vdd, through up to 1 kOhm |
 | clk | 100 MHz or slower, 100 ps edges through 50 Ohm in our benches |
 | Load on lo_p, lo_n | a mixer input of about 205 fF and 740 Ohm a side at 4 GHz (load_cs) |
 | Inductor | L1 2 nH, L2 4 nH differential, k = 0.4, Q = 10 at 4 GHz, 20 fF a terminal, 10 fF between windings, khalf of at least 0.225 (below) |
@@ -125,7 +130,9 @@ derate).
 Notes on the table:
 - Band edges are the lowest band's highest frequency (floor or full-scale code) and the highest
   band's lowest, so that eight codes cover 3.9 to 4.1 GHz only if the first is at most 3.9 GHz
-  and the second at least 4.1 GHz; the step is the largest between adjacent codes.
+  and the second at least 4.1 GHz; the step is the largest between adjacent codes. They are of
+  the extraction defined above: left with the varactor cells' own capacitance, band 7 would
+  read about 62 MHz lower, under 4.1 GHz at fast.
 - The mismatch spread is 16 fixed-seed samples of the whole circuit at typical, band 7, with
   every varactor array written so that its mismatch averages over its units. The bank's own
   sigma is from 16 samples of band_bank alone at 4 GHz.
@@ -297,10 +304,15 @@ is their mend.
 ## Integration notes
 
 - vref sets the target: each millivolt of vref against vdd moves the calibrated swing by about
-  2/gain = 2.1 mV (the model bench's fit at typical). The swing window of 480 to 720 mV around
-  the calibrated 610 mV then allows vref to sit about 40 mV either side of vdd + 0.24 V,
-  with the quantisation and offsets inside the rest. vref must track vdd; a fixed vref moves
-  the target by the same 2/gain per millivolt of supply.
+  2/gain = 2.1 mV (the model bench's fit at typical). The range of 40 mV either side of
+  vdd + 0.24 V was run at nominal devices only (next note). With mismatch, which spread the
+  swing of the 16 samples at typical, band 7 from 32 mV below to 7 mV above nominal, a vref
+  near either end of that range can put the swing outside 480 to 720 mV, above 720 mV near its
+  top. vref must track vdd; a fixed vref moves the target by the same 2/gain per millivolt of
+  supply.
+- en must rise, or rst_n be released with en high, only once vdd, ibias and vref have
+  settled; tying en to vdd is not supported. The power-up rows raise en 100 ns after a 20 ns
+  ramp of all three.
 - ibias must be present before en. Without it the detector reads no swing, the search climbs
   to code 31, confirms the miss and raises fail after 45 cycles (bad-input runs of
   2026-12-22, README).
