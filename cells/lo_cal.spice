@@ -1,5 +1,9 @@
 .subckt lo_cal clk rst_n en band2 band1 band0 cmp osc_en code4 code3 code2 code1 code0
 + therm6 therm5 therm4 therm3 therm2 therm1 therm0 det_rst cmp_en done fail vdd vss
+* The logic's co-simulation wrapper, not a transistor cell: rtl/lo_cal.sv runs in Icarus
+* through d_cosim, between bridges that switch at vdd/2, with estimated pin and wire loads.
+* It holds no kit device and includes nothing; the logic's gates are placed and timed by the
+* stock flow, and are not simulated on transistors in the whole circuit.
 
 * INPUT LOADS
 * first gate and a short wire on each pin

@@ -65,8 +65,8 @@ x0b n0b vgate vss vss sky130_fd_pr__nfet_01v8 w={wu} l=1 ad={wu*0.29} as={wu*0.2
 * Each code bit steers its units either into the tail or into the dump node, so the unit
 * drains and the gate line stay put while the search changes the code. Only enable moves
 * them: with osc_en low the floor, every tail switch and the dump switch are open.
-* Switches are 0.4 um per unit (0.9 um for the floor): about 60 mV at Vgs 1 V, slow, which
-* the unit mirrors' headroom takes. The floor and bit 4 switches are written as the
+* Switches are 0.6 um per unit (0.9 um for the floor), so that their drop at Vgs 1 V, slow,
+* stays inside the unit mirrors' headroom. The floor and bit 4 switches are written as the
 * fingers they are drawn with (four and two).
 xsflc tail_c en_on nflc vss sky130_fd_pr__nfet_01v8 w={nfloor*0.225} l=0.15 m=4 mult=4 ad={nfloor*0.225*0.29} as={nfloor*0.225*0.29} pd={2*nfloor*0.225+0.58} ps={2*nfloor*0.225+0.58}
 xsflb tail_b en_on nflb vss sky130_fd_pr__nfet_01v8 w={nfloor*0.225} l=0.15 m=4 mult=4 ad={nfloor*0.225*0.29} as={nfloor*0.225*0.29} pd={2*nfloor*0.225+0.58} ps={2*nfloor*0.225+0.58}

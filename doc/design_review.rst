@@ -9,7 +9,8 @@ and the specification later added the cases listed as S1 onwards. The first land
 transistors was then reviewed in the same way (D1 to D5), and so was the revised plan that
 answered it (P1 to P5). The drawn core, the model and the datasheet were reviewed next (T1 to
 T6), and so was the plan for the fine tune, the trim and the band search (Q1 to Q5), whose
-rows name the tests that the work on those modes must add.
+rows name the tests that the work on those modes must add. The repairs of T1 to T6 were then
+reviewed (U1 to U6); most of those findings are still open and stand in signoff/pending.
 
 The table keeps each finding, how bad it was, what was done, and the test or run of this project
 that covers it. Rows named in the "Covered by" column are rows of ``signoff run
@@ -325,6 +326,49 @@ signoff/bfo_lo.toml`` unless stated otherwise.
        bench split so that each part stays under half of its time-out; lo_div powered only
        during a band search.
      - Not built yet. The clean-clone CI time and make times in the README, at each landing.
+   * - U1
+     - The xco rows were read in the enable transient: the BFO's tail was still falling in the
+       60 to 80 ns window, and run to 300 ns it hopped to the upper mode.
+     - Serious
+     - Partly: the gate-line driver settles the DAC before the window, and the BFO now runs at
+       code 4 with 4.1 um of MIM, which held the lower mode to 300 ns. xco_ref's frequency still
+       drifts after the window; the settled start, the steadiness row and the long run are not
+       built (signoff/pending).
+     - Rows xco_tail_match, xco_bfo_mode and xco_bfo_clean_mode; the 300 ns runs of make
+       xco-width, recorded in the README.
+   * - U2
+     - The varactor count copies stop a run when their node floats, and the xco bench passes
+       only by the order of its runs.
+     - Serious
+     - Not mended (signoff/pending).
+     - None yet; the test of band_bank floating through 1 TOhm is not written.
+   * - U3
+     - The stated vref tolerance of 40 mV either side does not fit the swing window with
+       the corner spread, a code's step and the offsets.
+     - Serious
+     - Partly: the datasheet withdraws the claim that the offsets fit, and says the range was
+       run at nominal devices only. The tolerance that fits, with its budget and mismatch
+       samples at its ends, is not stated yet (signoff/pending).
+     - make reference-range, recorded in the README (722.3 mV at fast, band 0, 24 uA, vref
+       40 mV high); rows swing_reference and reference_fail.
+   * - U4
+     - Band 0 at slow sits within the mismatch spread of 3.9 GHz, so about one part in ten at
+       slow cannot reach 3.9 GHz with the band pin.
+     - Serious
+     - Not mended; the trim of later work is meant to cover it (signoff/pending).
+     - Rows band_low and core_band_margin at nominal devices only.
+   * - U5
+     - CI would not fit 120 minutes on a 2-core machine once the modes add their runs.
+     - Serious
+     - Not mended: no bench has been cut. On an idle machine CI took 110 to 120 CPU-minutes,
+       on a loaded one 279 (signoff/pending).
+     - The clean-clone CI time and make times, recorded in the README.
+   * - U6
+     - The phase-noise estimate leaves out the tail noise near twice the oscillation
+       frequency, which an ISF estimate puts 1.5 dB above the bench at typical, band 7.
+     - Minor
+     - Not mended (signoff/pending).
+     - Row phase_noise, without the 2 f0 term.
    * - Power-up
      - After power-up, done put the gate line on an uncharged filter capacitor, and the tail
        current vanished.

@@ -531,5 +531,6 @@ checks stand instead.
 ## Design notes
 
 doc/design_review.rst keeps the reviews of the plan, of the first landing, of the drawn core
-(T1 to T6) and of the plan for the two modes (Q1 to Q5), and doc/notes/ a short note on each
+(T1 to T6), of the plan for the two modes (Q1 to Q5) and of the repairs of T1 to T6 (U1 to U6,
+most still open), and doc/notes/ a short note on each
 design failure met on the way, with its cause and fix.
