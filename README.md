@@ -172,10 +172,10 @@ of its time-out.
 The last clean-clone CI run, of 2026-12-22 (.ci/run with an empty HOME on commit 78d6397, both
 configurations side by side with -j 8 on this 8-core machine with nothing else running), took
 17.2 minutes of wall time (1030 s) and 110 minutes of CPU time (6495 s user and 93 s system),
-with exit status 0; the faults ran after the benches and took the last 2.1 minutes. A
-clean-clone CI run of commit 2bea0c1, which changes only documents and signoff/pending, gave
-the same figures to the last digit in 18.8 minutes and 120 CPU-minutes (7086 s user and 101 s
-system), exit status 0. Earlier
+with exit status 0; the faults ran after the benches and took the last 2.1 minutes. Clean-clone
+CI runs of commits 2bea0c1 and 07299db, which change only documents, comments and
+signoff/pending, gave the same figures to the last digit in 18.8 and 18.0 minutes and 120 and
+114 CPU-minutes, exit status 0. Earlier
 the same day, with other simulations of this work running beside it, the CI run of commit
 7f93214 took 42.3 minutes and 279 CPU-minutes (it failed xco_tail_match and xco_bfo_mode,
 mended in 78d6397), and a CI run of 78d6397 passed in 2465 s. On a 2-core machine the 110
